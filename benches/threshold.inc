@@ -1,0 +1,2 @@
+* threshold code, held at every corner
+.param code=20

@@ -1,0 +1,5 @@
+"""Measurements of the swathread channel, read from the files that the benches write."""
+
+
+class MeasureError(Exception):
+    """A bench file that is missing, empty or unreadable, or a waveform with no answer."""

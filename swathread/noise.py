@@ -1,0 +1,38 @@
+import numpy as np
+
+from swathread import MeasureError
+from swathread.pulse import crossings
+
+
+def rms(frequency, density):
+    """Integrated rms value of an amplitude density (per root hertz) over the swept band."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.size < 2 or frequency.size != density.size:
+        raise MeasureError("noise spectrum needs two or more points of equal length")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies are not increasing")
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+def enc_fc(noise_rms, peak, charge_fc):
+    """Equivalent noise charge: rms noise over the peak signal per fC."""
+    if peak <= 0 or charge_fc <= 0:
+        raise MeasureError("ENC needs a positive peak and charge")
+    return noise_rms / (peak / charge_fc)
+
+
+def jitter_s(noise_rms, time, signal, threshold):
+    """Noise over the slope of the same signal where it first falls through the threshold."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    cross = crossings(time, signal, threshold, rising=False)
+    if cross.size == 0:
+        raise MeasureError("the pulse never crosses the threshold")
+    slope = np.gradient(signal, time)
+    at = abs(float(np.interp(cross[0], time, slope)))
+    if at == 0:
+        raise MeasureError("zero slope at the threshold crossing")
+    return noise_rms / at

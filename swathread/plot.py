@@ -1,0 +1,33 @@
+"""Plot of DIN and HIT from a channel run: python3 -m swathread.plot HIT_DAT PNG"""
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from swathread.cli import guarded
+from swathread.table import column, read_table
+
+
+def main(argv):
+    source, target = argv
+    table = read_table(source)
+    time = column(table, "time") * 1e6
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6), dpi=100)
+    upper.plot(time, column(table, "din"), label="DIN")
+    upper.plot(time, column(table, "vth"), label="VTH", linestyle="--")
+    upper.set_ylabel("V")
+    upper.legend(loc="lower right", fontsize=8)
+    lower.plot(time, column(table, "v(hit)"), color="tab:red", label="HIT")
+    lower.set_ylabel("V")
+    lower.set_xlabel("time (us)")
+    lower.legend(loc="upper right", fontsize=8)
+    upper.set_title("24, 72, 240 and 480 fC at tt, schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+if __name__ == "__main__":
+    sys.exit(guarded(main, sys.argv[1:]))

@@ -1,0 +1,157 @@
+"""Figures of the channel benches, from the files that their decks write.
+
+    python3 -m swathread.post BENCH [RUN_FOLDER]
+"""
+import sys
+
+import numpy as np
+
+from swathread import MeasureError
+from swathread.cli import guarded, run_folder
+from swathread.noise import enc_fc, jitter_s, rms
+from swathread.pulse import analyse, is_wrong
+from swathread.table import column, read_table
+from swathread.timing import min_step_ns, walk_ns
+
+THRESHOLD_FC = 48.0
+
+
+def show(name, value, digits=3):
+    if value is None:
+        raise MeasureError(f"{name} has no value")
+    print(f"{name} = {value:.{digits}f}")
+
+
+def nearest(pulses, charge_fc):
+    best = min(pulses, key=lambda pulse: abs(pulse.charge_fc - charge_fc))
+    if abs(best.charge_fc - charge_fc) > 0.05 * charge_fc:
+        raise MeasureError(f"no input pulse of {charge_fc} fC (nearest {best.charge_fc:.1f} fC)")
+    return best
+
+
+def label(pulse):
+    return f"{pulse.charge_fc:.0f}"
+
+
+def channel(folder):
+    table = read_table(folder / "hit.dat")
+    pulses = analyse(table)
+    for pulse in pulses:
+        print(f"pulse {label(pulse)} fC: rises {pulse.rises}, falls {pulse.falls}, "
+              f"delay {pulse.delay_ns} ns, width {pulse.width_ns} ns, peak {pulse.peak_mv} mV")
+        if pulse.delay_ns is not None:
+            show(f"delay_{label(pulse)}_ns", pulse.delay_ns)
+        if pulse.width_ns is not None:
+            show(f"width_{label(pulse)}_ns", pulse.width_ns)
+    print(f"wrong = {sum(is_wrong(pulse, THRESHOLD_FC) for pulse in pulses)}")
+
+    strong = nearest(pulses, 72)
+    show("gain_mv_fc", strong.peak_mv / strong.charge_fc, 4)
+    largest = nearest(pulses, 480)
+    time = column(table, "time")
+    headroom = column(table, "headroom")
+    inside = (time >= largest.window[0]) & (time < largest.window[1])
+    show("headroom_min_mv", 1e3 * headroom[inside].min(), 1)
+
+
+def yield_(folder):
+    pulses = analyse(read_table(folder / "hit.dat"))
+    small, strong = nearest(pulses, 24), nearest(pulses, 72)
+    if small.high_at_start or strong.high_at_start:
+        raise MeasureError("HIT is high before a pulse")
+    print(f"hits_24 = {small.rises}")
+    print(f"hits_72 = {strong.rises}")
+    show("peak_72_mv", strong.peak_mv)
+    if strong.delay_ns is not None:
+        show("delay_72_ns", strong.delay_ns)
+
+
+def recovery(folder):
+    pulses = analyse(read_table(folder / "hit.dat"))
+    if len(pulses) != 2:
+        raise MeasureError(f"recovery needs two input pulses, found {len(pulses)}")
+    first, second = pulses
+    show("width_first_ns", first.width_ns)
+    print(f"hits_second = {second.rises}")
+    show("peak_second_mv", second.peak_mv)
+
+
+def scurve(folder):
+    pulses = analyse(read_table(folder / "hit.dat"))
+    if len(pulses) != 1:
+        raise MeasureError(f"the threshold scan needs one input pulse, found {len(pulses)}")
+    print(f"hits = {pulses[0].rises}")
+    show("peak_mv", pulses[0].peak_mv)
+
+
+def ends(folder):
+    table = read_table(folder / "hit.dat")
+    pulses = analyse(table)
+    if len(pulses) < 2:
+        raise MeasureError(f"the code-end run needs two input pulses, found {len(pulses)}")
+    time, hit, vdd = column(table, "time"), column(table, "v(hit)"), column(table, "v(vdd)")
+    stuck = 0
+    for pulse in pulses:
+        at_end = np.interp(pulse.window[1], time, hit) > 0.5 * np.interp(pulse.window[1], time, vdd)
+        print(f"pulse {label(pulse)} fC: rises {pulse.rises}, falls {pulse.falls}, high at end {at_end}")
+        stuck += int(pulse.high_at_start or at_end or pulse.rises > 1)
+    print(f"stuck = {stuck}")
+
+
+def per_charge(folder):
+    files = sorted(folder.glob("hit_*.dat"))
+    if not files:
+        raise MeasureError(f"{folder}: no hit_*.dat files")
+    pulses = []
+    for path in files:
+        found = analyse(read_table(path))
+        if len(found) != 1:
+            raise MeasureError(f"{path.name}: {len(found)} input pulses, expected one")
+        pulses.append(found[0])
+    return sorted(pulses, key=lambda pulse: pulse.charge_fc)
+
+
+def walk(folder):
+    pulses = per_charge(folder)
+    for pulse in pulses:
+        show(f"delay_{label(pulse)}_ns", pulse.delay_ns)
+    show("walk_ns", walk_ns([pulse.delay_ns for pulse in pulses]))
+
+
+def tot(folder):
+    pulses = per_charge(folder)
+    for pulse in pulses:
+        show(f"width_{label(pulse)}_ns", pulse.width_ns)
+    show("width_480_ns", nearest(pulses, 480).width_ns)
+    show("min_step_ns", min_step_ns([p.charge_fc for p in pulses], [p.width_ns for p in pulses]), 4)
+
+
+def noise(folder):
+    spectrum = read_table(folder / "noise.dat")
+    noise_rms = rms(column(spectrum, "frequency"), column(spectrum, "onoise_spectrum"))
+    show("noise_uv", noise_rms * 1e6, 1)
+
+    table = read_table(folder / "pulse.dat")
+    pulses = analyse(table)
+    strong = nearest(pulses, 72)
+    show("gain_mv_fc", strong.peak_mv / strong.charge_fc, 4)
+    show("enc_fc", enc_fc(noise_rms * 1e3, strong.peak_mv, strong.charge_fc), 4)
+
+    time = column(table, "time")
+    threshold = float(column(table, "vth").mean())
+    jitter = jitter_s(noise_rms, time, column(table, "din"), threshold)
+    show("jitter_ps", jitter * 1e12, 2)
+
+
+BENCHES = {"channel": channel, "yield": yield_, "recovery": recovery,
+           "walk": walk, "tot": tot, "noise": noise, "scurve": scurve, "ends": ends}
+
+
+def main(argv):
+    if not argv or argv[0] not in BENCHES:
+        raise MeasureError(f"first argument must be one of {', '.join(BENCHES)}")
+    BENCHES[argv[0]](run_folder(argv[1:]))
+
+
+if __name__ == "__main__":
+    sys.exit(guarded(main, sys.argv[1:]))

@@ -1,0 +1,122 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from swathread import MeasureError
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level upwards (rising) or downwards, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.size < 2 or time.size != value.size:
+        raise MeasureError("waveform needs two or more points of equal length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+
+    above = value >= 0
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+@dataclass
+class Pulse:
+    start: float
+    charge_fc: float
+    rises: int
+    falls: int
+    high_at_start: bool
+    delay_ns: float | None
+    width_ns: float | None
+    peak_mv: float | None
+    window: tuple
+
+
+def find_pulses(time, current, gap=20e-9):
+    """Input pulses of the pixel current as (start, stop, charge in fC).
+
+    Pulses are told apart above 1 % of the largest peak, then widened to where
+    the current returns to zero, so a small pulse keeps all of its charge.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    peak = current.max(initial=0.0)
+    if peak <= 0:
+        raise MeasureError("no input pulse in the pixel current")
+
+    active = current > 0.01 * peak
+    index = np.nonzero(active)[0]
+    groups = []
+    first = previous = index[0]
+    for i in index[1:]:
+        if time[i] - time[previous] > gap:
+            groups.append((first, previous))
+            first = i
+        previous = i
+    groups.append((first, previous))
+
+    pulses = []
+    floor = 1e-6 * peak
+    for first, last in groups:
+        lo, hi = first, last
+        while lo > 0 and current[lo - 1] > floor:
+            lo -= 1
+        while hi < time.size - 1 and current[hi + 1] > floor:
+            hi += 1
+        lo, hi = max(lo - 1, 0), min(hi + 1, time.size - 1)
+        charge = np.trapezoid(current[lo:hi + 1], time[lo:hi + 1])
+        pulses.append((time[lo], time[hi], charge * 1e15))
+    return pulses
+
+
+def analyse(table, hit="v(hit)", supply="v(vdd)", current="i(vpix)", din="din"):
+    """One record per input pulse, each judged in the window up to the next pulse or the end."""
+    from swathread.table import column
+
+    time = column(table, "time")
+    hit_v = column(table, hit)
+    vdd = column(table, supply)
+    half = 0.5 * float(np.median(vdd[-max(1, vdd.size // 10):]))
+    din_v = table.get(din)
+
+    inputs = find_pulses(time, column(table, current))
+    rise_times = crossings(time, hit_v, half, rising=True)
+    fall_times = crossings(time, hit_v, half, rising=False)
+
+    records = []
+    for number, (start, _stop, charge) in enumerate(inputs):
+        end = inputs[number + 1][0] if number + 1 < len(inputs) else time[-1]
+        rises = rise_times[(rise_times >= start) & (rise_times < end)]
+        falls = fall_times[(fall_times >= start) & (fall_times < end)]
+        high = bool(np.interp(start, time, hit_v) > half)
+
+        delay = width = None
+        if rises.size:
+            delay = (rises[0] - start) * 1e9
+            later = falls[falls > rises[0]]
+            if later.size:
+                width = (later[0] - rises[0]) * 1e9
+
+        peak = None
+        if din_v is not None:
+            inside = (time >= start) & (time < end)
+            baseline = np.interp(start, time, din_v)
+            peak = (baseline - din_v[inside].min()) * 1e3
+
+        records.append(Pulse(start, charge, int(rises.size), int(falls.size), high,
+                             delay, width, peak, (start, end)))
+    return records
+
+
+def is_wrong(pulse, threshold_fc):
+    """A pulse below the threshold must leave HIT low; one above must give exactly one hit."""
+    if pulse.high_at_start:
+        return True
+    if pulse.charge_fc < threshold_fc:
+        return pulse.rises != 0 or pulse.falls != 0
+    return pulse.rises != 1 or pulse.falls != 1

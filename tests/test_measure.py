@@ -1,0 +1,268 @@
+import math
+
+import numpy as np
+import pytest
+
+from swathread import MeasureError
+from swathread.loop import main as loop_main, phase_margin
+from swathread.noise import enc_fc, jitter_s, rms
+from swathread.post import main as post_main
+from swathread.pulse import analyse, crossings, find_pulses, is_wrong
+from swathread.table import read_table
+from swathread.timing import min_step_ns, walk_ns
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def trapezoid_current(time, start, charge_fc, edge=0.2e-9, top=0.6e-9):
+    peak = charge_fc * 1e-15 / (edge + top)
+    points_t = [start, start + edge, start + edge + top, start + 2 * edge + top]
+    return np.interp(time, points_t, [0, peak, peak, 0], left=0, right=0)
+
+
+def square(time, rise, fall, high=1.8, edge=0.1e-9):
+    up = np.clip((time - rise) / edge, 0, 1)
+    down = np.clip((time - fall) / edge, 0, 1)
+    return high * (up - down)
+
+
+# crossings
+
+def test_crossing_of_a_ramp_is_interpolated():
+    time = np.linspace(0, 10e-9, 11)
+    ramp = time / 10e-9
+    assert crossings(time, ramp, 0.35, rising=True) == pytest.approx([3.5e-9])
+    assert crossings(time, ramp, 0.35, rising=False).size == 0
+
+
+def test_crossing_directions_are_not_swapped():
+    time = np.linspace(0, 10e-9, 1001)
+    pulse = square(time, 2e-9, 6e-9)
+    assert crossings(time, pulse, 0.9, rising=True)[0] == pytest.approx(2.05e-9, abs=1e-12)
+    assert crossings(time, pulse, 0.9, rising=False)[0] == pytest.approx(6.05e-9, abs=1e-12)
+
+
+def test_crossing_rejects_time_going_back():
+    with pytest.raises(MeasureError):
+        crossings([0, 2, 1], [0, 1, 2], 0.5, rising=True)
+
+
+# table reading
+
+def test_table_reads_names_and_complex_columns(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text(" frequency v(t) v(t)\n 1 2 3\n 10 4 5\n")
+    table = read_table(path)
+    assert list(table) == ["frequency", "v(t)", "v(t).imag"]
+    assert table["v(t).imag"].tolist() == [3, 5]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(hit)\n",
+    "time v(hit)\n0 0\n1 x\n",
+    "time v(hit)\n0 0\n1 1 1\n",
+    "time v(hit)\n0 0\n1 nan\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "hit.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "absent.dat")
+
+
+# pulses and hits
+
+def test_pulse_charge_is_found():
+    time = np.linspace(0, 100e-9, 100001)
+    current = trapezoid_current(time, 10e-9, 72) + trapezoid_current(time, 60e-9, 480)
+    pulses = find_pulses(time, current)
+    assert [p[2] for p in pulses] == pytest.approx([72, 480], rel=1e-3)
+    assert pulses[0][0] == pytest.approx(10e-9, abs=0.01e-9)
+
+
+def channel_table(hits, charges, starts, end=400e-9):
+    time = np.linspace(0, end, 40001)
+    current = sum(trapezoid_current(time, s, q) for s, q in zip(starts, charges))
+    hit = sum(square(time, rise, fall) for rise, fall in hits) if hits else 0 * time
+    din = 0.9 - sum(np.interp(time, [s, s + 2e-9, s + 20e-9], [0, q * 1e-3, 0], left=0, right=0)
+                    for s, q in zip(starts, charges))
+    return {"time": time, "i(vpix)": -current, "v(hit)": hit,
+            "v(vdd)": 1.8 + 0 * time, "din": din}
+
+
+def test_delay_width_and_peak_of_one_hit():
+    table = channel_table([(13e-9, 33e-9)], [72], [10e-9])
+    (pulse,) = analyse(table)
+    assert pulse.rises == pulse.falls == 1
+    assert pulse.delay_ns == pytest.approx(3.05, abs=0.01)
+    assert pulse.width_ns == pytest.approx(20.0, abs=0.01)
+    assert pulse.peak_mv == pytest.approx(72, rel=1e-3)
+    assert not is_wrong(pulse, 48)
+
+
+def test_wrong_pulses_are_counted():
+    starts, charges = [10e-9, 110e-9, 210e-9, 310e-9], [24, 72, 240, 480]
+    hits = [(15e-9, 20e-9), (213e-9, 230e-9), (235e-9, 240e-9), (313e-9, 330e-9)]
+    pulses = analyse(channel_table(hits, charges, starts))
+    assert [is_wrong(p, 48) for p in pulses] == [True, True, True, False]
+
+
+def test_hit_stuck_high_is_wrong():
+    pulses = analyse(channel_table([(13e-9, 500e-9)], [72, 24], [10e-9, 110e-9]))
+    assert [p.rises for p in pulses] == [1, 0]
+    assert is_wrong(pulses[0], 48) and is_wrong(pulses[1], 48)
+
+
+# walk and width steps
+
+@pytest.mark.parametrize("delays", [[3.0, 1.2], [1.2, 3.0], [2.0, 3.0, 1.2]])
+def test_walk_is_latest_minus_earliest(delays):
+    assert walk_ns(delays) == pytest.approx(1.8)
+
+
+def test_walk_without_an_edge_fails():
+    with pytest.raises(MeasureError):
+        walk_ns([2.0, None])
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0], [2, 0, 3, 1]])
+def test_least_width_step_in_any_order(order):
+    charges, widths = [72, 120, 240, 480], [10.0, 11.5, 12.0, 14.0]
+    picked = [charges[i] for i in order], [widths[i] for i in order]
+    assert min_step_ns(*picked) == pytest.approx(0.5)
+
+
+def test_falling_width_gives_negative_step():
+    assert min_step_ns([72, 240, 480], [10.0, 12.0, 11.0]) == pytest.approx(-1.0)
+
+
+# noise, ENC and jitter
+
+def test_rms_of_white_noise():
+    frequency = np.linspace(1e3, 1e8 + 1e3, 1001)
+    assert rms(frequency, np.full(frequency.size, 1e-8)) == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_rms_of_a_first_order_spectrum():
+    corner = 1e6
+    frequency = np.logspace(0, 12, 20001)
+    density = 1e-8 / np.sqrt(1 + (frequency / corner) ** 2)
+    assert rms(frequency, density) == pytest.approx(1e-8 * math.sqrt(math.pi / 2 * corner), rel=1e-3)
+
+
+def test_enc_scales_with_noise_over_gain():
+    assert enc_fc(0.5, 72.0, 72) == pytest.approx(0.5)
+    assert enc_fc(0.5, 144.0, 72) == pytest.approx(0.25)
+
+
+def test_jitter_of_an_analytic_pulse():
+    tau, amplitude, base = 5e-9, 0.072, 0.9
+    time = np.linspace(0, 40e-9, 400001)
+    signal = base - amplitude * (time / tau) * np.exp(1 - time / tau)
+    t_cross = 2e-9
+    threshold = base - amplitude * (t_cross / tau) * math.exp(1 - t_cross / tau)
+    slope = amplitude / tau * math.exp(1 - t_cross / tau) * (1 - t_cross / tau)
+    assert jitter_s(1e-3, time, signal, threshold) == pytest.approx(1e-3 / slope, rel=1e-3)
+
+
+def test_jitter_without_a_crossing_fails():
+    time = np.linspace(0, 1e-8, 100)
+    with pytest.raises(MeasureError):
+        jitter_s(1e-3, time, 0.9 + 0 * time, 0.85)
+
+
+# phase margin
+
+def two_pole(frequency, gain, pole1, pole2):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(3, 11, 1601)
+    gain, pole1, pole2 = 100.0, 1e6, 200e6
+    low, high = 1e6, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), gain, pole1, pole2)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+    margin, found = phase_margin(frequency, two_pole(frequency, gain, pole1, pole2))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert found == pytest.approx(low, rel=0.01)
+    assert 50 < margin < 70
+
+
+def test_phase_margin_of_one_pole_is_ninety():
+    frequency = np.logspace(3, 11, 801)
+    margin, _ = phase_margin(frequency, two_pole(frequency, 1000.0, 1e6, 1e15))
+    assert margin == pytest.approx(90, abs=0.5)
+
+
+@pytest.mark.parametrize("gain", [-100.0, 0.5])
+def test_phase_margin_refuses_a_loop_without_gain(gain):
+    frequency = np.logspace(3, 11, 801)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, two_pole(frequency, gain, 1e6, 1e9))
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(3, 6, 301)
+    with pytest.raises(MeasureError):
+        phase_margin(frequency, two_pole(frequency, 1e6, 1e9, 1e10))
+
+
+# command line
+
+def test_loop_command_prints_the_margin(tmp_path, capsys):
+    frequency = np.logspace(3, 11, 801)
+    gain = two_pole(frequency, 1000.0, 1e6, 1e15)
+    write_table(tmp_path / "loop.dat", ["frequency", "v(t)", "v(t)"],
+                [frequency, gain.real, gain.imag])
+    loop_main([str(tmp_path)])
+    assert "pm_deg = 90." in capsys.readouterr().out
+
+
+def test_post_command_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post_main(["channel", str(tmp_path)])
+
+
+def test_post_command_counts_wrong_pulses(tmp_path, capsys):
+    starts, charges = [10e-9, 110e-9, 210e-9, 310e-9], [24, 72, 240, 480]
+    hits = [(113e-9, 130e-9), (213e-9, 235e-9), (313e-9, 345e-9)]
+    table = channel_table(hits, charges, starts)
+    table["headroom"] = 0.5 - 0.1 * np.exp(-((table["time"] - 315e-9) / 5e-9) ** 2)
+    names = list(table)
+    write_table(tmp_path / "hit.dat", names, [table[name] for name in names])
+    post_main(["channel", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "wrong = 0" in out
+    assert "gain_mv_fc = 1.0000" in out
+    assert "headroom_min_mv = 400.0" in out
+
+
+# threshold code
+
+def test_code_is_the_highest_that_fires():
+    from swathread.threshold import choose
+    hits = {code: int(code <= 19) for code in range(32)}
+    assert choose(hits) == 19
+
+
+@pytest.mark.parametrize("firing", [set(), {0, 1, 2, 5}])
+def test_code_scan_without_a_clean_edge_fails(firing):
+    from swathread.threshold import choose
+    with pytest.raises(MeasureError):
+        choose({code: int(code in firing) for code in range(32)})
