@@ -2,9 +2,13 @@
 .include dout.spice
 
 .subckt disc INP INN HIT IBD VDD VSS
-Rph1 INP VSS 1G
-Rph2 INN VSS 1G
-Rph3 HIT VSS 1G
-Rph4 IBD VSS 1G
-Rph5 VDD VSS 1G
+
+* bias diode, unit of the tail and hysteresis mirrors
+xmd IBD IBD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+xpre INP INN outp outn en IBD VDD VSS dpre
+xout outp outn HIT en VDD VSS dout
+
+* wire loads, estimates
+cw1 IBD VSS 2f
 .ends

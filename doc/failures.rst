@@ -1,0 +1,48 @@
+Design failures
+===============
+
+Failures met while the first cut was designed, each with its cause and the fix
+that the circuit now carries. Figures are from the schematic.
+
+CSA rise too slow at 3.3 pF
+---------------------------
+
+With R_C at 1.3 kOhm the loop gain at high frequency was too low and the rise
+time at OUT was about 2.3 ns with a 3.3 pF source, against a budget of about
+1.2 ns. R_C was raised to 2.25 kOhm (g_1 R_C about 7.6). The loop bench still
+gives at least 65 degrees at every corner and source capacitance, so the fixed
+MIM capacitor on IN that the plan allowed was left out, because it would slow
+the rise and add noise.
+
+CSA load current low in ss_cold
+-------------------------------
+
+With PMOS load units of L = 0.35 um the drain-voltage error between the bias
+diode and the load (VDD minus REG is only about 0.41 V in ss_cold at 1.62 V)
+brought I_1 down to 155 uA. Units of L = 0.5 um restored 162 uA.
+
+Bias pin voltage traded against noise
+-------------------------------------
+
+Wider and shorter NMOS units (W = 4 um, L = 1 um) in the reference diode and
+the cascode sink lowered the IREF pin to 0.67 V, but raised the output noise
+by 14 %, because the sink's g_m is parallel noise at IN. The long units
+(W = 2 um, L = 2 um) were kept, and the IREF pin sits at about 0.76 V.
+
+DAC tree slow in ss_cold
+------------------------
+
+With the PMOS bodies of the transmission-gate tree at VDD and the NMOS bodies
+at VSS, each gate passing 0.85 V in ss_cold at 1.62 V was about 200 kOhm, and
+VTH settled with a time constant of about 6 us after a code change. Each PMOS
+pair now sits in its own n-well tied to the pair's output, which removes the
+body effect, and the PMOS devices were widened from 2 to 8 um. The settling
+time constant is about 0.8 us in ss_cold. The separate wells must be drawn and
+seen by LVS when the DAC is laid out.
+
+Noise analysis with a save list
+-------------------------------
+
+A ``save`` list placed before ``noise`` in the noise bench left ngspice with
+nothing to store for the noise analysis, which then aborted. The bench runs
+the noise analysis first and sets the save list for the transient after it.
