@@ -85,5 +85,11 @@ those of ``signoff/swathread.toml`` and its locked limits.
        overdrive of 4 mV for 1 ns moves it by about 0.13 V, so a 72 fC
        pulse at a three-sigma threshold is missed in the mismatch runs only.
      - serious
-     - FIXME
-     - FIXME
+     - The preamplifier's PMOS loads return to their common gate node
+       through one res_high_po each, so at balance both outputs equal the
+       gate voltage and the load pole stays near 0.5 ns. The idle output
+       then rests close to the trip point of the common-source stage, whose
+       current comes from a replica of its own input device.
+     - Row sense of this project (bench sense, ss_hot): 4 mV of overdrive
+       for 1 ns must give exactly one hit. The yield rows cover the
+       mismatch samples.

@@ -46,3 +46,15 @@ Noise analysis with a save list
 A ``save`` list placed before ``noise`` in the noise bench left ngspice with
 nothing to store for the noise analysis, which then aborted. The bench runs
 the noise analysis first and sets the save list for the transient after it.
+
+Discriminator too slow for 4 mV held 1 ns
+-----------------------------------------
+
+The preamplifier loads return to their common gate through one res_high_po
+each, and the common-source stage takes its current from a replica of its
+input device, so the idle output rests near the trip point. In the sense
+bench at ss_hot (one run, schematic) the discriminator fires after 8.4 ns on
+4 mV of overdrive held for 100 ns, but gives no hit when the same overdrive
+lasts 1 ns. The gain and bandwidth of the two stages are not yet enough for
+the sensitivity budget. This is the first of the attempts on this case, and
+the row stays on the pending list.

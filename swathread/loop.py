@@ -3,6 +3,7 @@ import sys
 import numpy as np
 
 from swathread import MeasureError
+from swathread.table import sweep
 
 
 def phase_margin(frequency, loop_gain):
@@ -11,12 +12,7 @@ def phase_margin(frequency, loop_gain):
     The phase is unwrapped from the lowest frequency, and the margin is taken at
     the first frequency where |T| falls through 1.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.size < 2 or frequency.size != loop_gain.size:
-        raise MeasureError("loop gain needs two or more points of equal length")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("loop frequencies are not increasing")
+    frequency, loop_gain = sweep(frequency, loop_gain, "loop gain", complex)
 
     magnitude = np.abs(loop_gain)
     if magnitude[0] <= 1:

@@ -2,16 +2,12 @@ import numpy as np
 
 from swathread import MeasureError
 from swathread.pulse import crossings
+from swathread.table import sweep
 
 
 def rms(frequency, density):
     """Integrated rms value of an amplitude density (per root hertz) over the swept band."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.size < 2 or frequency.size != density.size:
-        raise MeasureError("noise spectrum needs two or more points of equal length")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("noise frequencies are not increasing")
+    frequency, density = sweep(frequency, density, "noise spectrum")
     if np.any(density < 0):
         raise MeasureError("negative noise density")
     return float(np.sqrt(np.trapezoid(density ** 2, frequency)))

@@ -45,3 +45,14 @@ def column(table, name):
         return table[name]
     except KeyError:
         raise MeasureError(f"no column {name!r}; have {', '.join(table)}") from None
+
+
+def sweep(frequency, values, what, dtype=float):
+    """A frequency sweep as arrays, refused unless it is increasing and matches its values."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=dtype)
+    if frequency.size < 2 or frequency.size != values.size:
+        raise MeasureError(f"{what} needs two or more points of equal length")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{what}: frequencies are not increasing")
+    return frequency, values
