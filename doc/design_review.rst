@@ -34,8 +34,9 @@ those of ``signoff/swathread.toml`` and its locked limits.
        capacitance (on IN and on REG). With g_1 R_C of 8 to 10 they sat a
        factor of 1 to 2 apart, which gave 37 to 44 degrees in ff_cold.
      - serious
-     - Loop designed as two poles, with a fixed MIM capacitor on IN and g_1
-       R_C chosen so that the margin holds at 0 pF.
+     - Loop designed as two poles. R_C gives g_1 R_C of about 7.6, and the
+       simulated margin holds at 0 pF (least 65 degrees, ss_cold) without
+       the fixed MIM capacitor on IN that the plan allowed.
      - Row pm at source capacitance 0 to 6.5 pF at every corner, and the
        planted fault ``tests/faults/csa_compensation.patch``.
    * - R3
@@ -89,7 +90,8 @@ those of ``signoff/swathread.toml`` and its locked limits.
        through one res_high_po each, so at balance both outputs equal the
        gate voltage and the load pole stays near 0.5 ns. The idle output
        then rests close to the trip point of the common-source stage, whose
-       current comes from a replica of its own input device.
+       load current is set by a replica PMOS driven from the other
+       preamplifier output, so the stage trips where the two outputs cross.
      - Row sense of this project (bench sense, ss_hot): 4 mV of overdrive
        for 1 ns must give exactly one hit. The yield rows cover the
        mismatch samples.

@@ -58,3 +58,9 @@ bench at ss_hot (one run, schematic) the discriminator fires after 8.4 ns on
 lasts 1 ns. The gain and bandwidth of the two stages are not yet enough for
 the sensitivity budget. This is the first of the attempts on this case, and
 the row stays on the pending list.
+
+The same slowness shows in the threshold scan at tt, which chose code 12
+(about 33 mV at DIN) although a 48 fC pulse peaks near 48 mV there. A pulse
+must overdrive the discriminator for several nanoseconds before HIT rises, so
+the committed code absorbs that overdrive. The code is to be chosen again once
+the discriminator meets the sensitivity budget.

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from swathread import MeasureError
+from swathread.table import column
 
 
 def crossings(time, value, level, rising):
@@ -76,8 +77,6 @@ def find_pulses(time, current, gap=20e-9):
 
 def analyse(table, hit="v(hit)", supply="v(vdd)", current="i(vpix)", din="din"):
     """One record per input pulse, each judged in the window up to the next pulse or the end."""
-    from swathread.table import column
-
     time = column(table, "time")
     hit_v = column(table, hit)
     vdd = column(table, supply)
