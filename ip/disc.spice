@@ -8,7 +8,4 @@ xmd IBD IBD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.5
 
 xpre INP INN outp outn en IBD VDD VSS dpre
 xout outp outn HIT en VDD VSS dout
-
-* wire loads, estimates
-cw1 IBD VSS 2f
 .ends

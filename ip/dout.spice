@@ -20,11 +20,4 @@ xmi4 drv EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 * driver, pull-up about three times the pull-down
 xmo1 HIT drv VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xmo2 HIT drv VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06
-
-* wire loads, estimates
-cw1 cs VSS 2f
-cw2 rep VSS 1f
-cw3 EN VSS 2f
-cw4 drv VSS 3f
-cw5 HIT VSS 5f
 .ends

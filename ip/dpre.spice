@@ -32,11 +32,4 @@ xms1 OUTN EN hsrc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29
 xms2 VDD IBD hsrc VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy to balance the load on OUTP
 xms3 OUTP VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads, estimates
-cw1 OUTP VSS 3f
-cw2 OUTN VSS 3f
-cw3 tail VSS 3f
-cw4 mid VSS 2f
-cw5 hsrc VSS 1f
 .ends
