@@ -15,7 +15,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: venv
+sim: venv layout
 	signoff sim signoff/swathread.toml channel --corner tt
 	python3 -m swathread.plot $(CHANNEL_RUN)/hit.dat build/channel_tt.png
 	@echo "plot: build/channel_tt.png"
@@ -25,7 +25,7 @@ test: pytest signoff
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -33,11 +33,38 @@ signoff: venv
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-threshold: venv
+threshold: venv layout
 	python3 -m swathread.threshold signoff/swathread.toml benches/threshold.inc
 
 results: venv
 	python3 -m swathread.results build/signoff/swathread/report.json README.md
+
+# long runs outside CI, each writing its page in doc/
+# The page is written when signoff judged the rows (status 0 or 1), so a missed
+# case is still recorded, and the target then fails with signoff's status.
+.PHONY: crossings scan
+
+crossings: venv
+	signoff run benches/crossings.toml --only spec -j 4; status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	python3 -m swathread.crossings benches/crossings.toml build/signoff/crossings doc/crossings.rst && exit $$status
+
+scan: venv
+	signoff run benches/scan.toml --only spec -j 4; status=$$?; \
+	if [ $$status -gt 1 ]; then exit $$status; fi; \
+	python3 -m swathread.scan benches/scan.toml build/signoff/scan benches/threshold.inc doc/scan.rst && exit $$status
+
+# disc layout, run inside build/gds so that the generated device cells stay there
+.PHONY: layout layout-png
+
+layout:
+	rm -f build/gds/disc.gds
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/disc.tcl > magic.log 2>&1
+	test -s build/gds/disc.gds
+
+layout-png: layout
+	klayout -zz -rd gds=build/gds/disc.gds -rd png=doc/disc_layout.png -r layout/png.py
 
 ip/dac.spice: tools/dac_netlist.py
 	python3 $< $@

@@ -54,10 +54,12 @@ print vk
 
 let steps = 1000 * (vk[0,30] - vk[1,31])
 let vth0 = 1000 * vk[0]
+let vth12 = 1000 * vk[12]
 let vth31 = 1000 * vk[31]
 let step_min = vecmin(steps)
 let step_max = vecmax(steps)
 echo "vth0_mv = $&vth0"
+echo "vth12_mv = $&vth12"
 echo "vth31_mv = $&vth31"
 echo "step_min_mv = $&step_min"
 echo "step_max_mv = $&step_max"

@@ -84,6 +84,48 @@ def scurve(folder):
     show("peak_mv", pulses[0].peak_mv)
 
 
+SCAN_FC = range(30, 73, 2)
+
+
+def least_firing(charges, hits):
+    """Least charge that fires, refused where the scan has no clean edge.
+
+    A charge fires on one rise or more. Every charge above the least one must
+    fire too, and the lowest charge must not, or the figure is only a bound.
+    """
+    pairs = sorted(zip(charges, hits))
+    if len(pairs) < 2:
+        raise MeasureError("the threshold scan needs two or more charges")
+    firing = [charge for charge, count in pairs if count > 0]
+    if not firing:
+        raise MeasureError(f"no charge up to {pairs[-1][0]:.0f} fC fires")
+    least = firing[0]
+    if least == pairs[0][0]:
+        raise MeasureError(f"the lowest charge, {least:.0f} fC, already fires, so the threshold is below the scan")
+    silent = [charge for charge, count in pairs if charge > least and count == 0]
+    if silent:
+        raise MeasureError(f"fires at {least:.0f} fC but not at {', '.join(f'{q:.0f}' for q in silent)} fC above it")
+    return least
+
+
+def scan(folder):
+    missing = [f"hit_{charge}f.dat" for charge in SCAN_FC if not (folder / f"hit_{charge}f.dat").is_file()]
+    if missing:
+        raise MeasureError(f"{folder}: missing {', '.join(missing)}")
+    pulses = per_charge(folder)
+    charges = [pulse.charge_fc for pulse in pulses]
+    if len(pulses) != len(SCAN_FC) or any(abs(q - expected) > 0.02 * expected for q, expected in zip(charges, SCAN_FC)):
+        raise MeasureError(f"input charges {', '.join(f'{q:.1f}' for q in charges)} fC are not the scan's "
+                           f"{SCAN_FC[0]} to {SCAN_FC[-1]} fC in {SCAN_FC.step} fC steps")
+    print("hits by charge: " + " ".join(f"{label(pulse)}:{pulse.rises}" for pulse in pulses))
+
+    threshold = least_firing(charges, [pulse.rises for pulse in pulses])
+    (at_threshold,) = [pulse for pulse in pulses if pulse.charge_fc == threshold]
+    show("threshold_fc", threshold, 1)
+    show("threshold_mv", at_threshold.peak_mv, 2)
+    show("gain_mv_fc", pulses[-1].peak_mv / pulses[-1].charge_fc, 4)
+
+
 def ends(folder):
     table = read_table(folder / "hit.dat")
     pulses = analyse(table)
@@ -144,7 +186,7 @@ def noise(folder):
 
 
 BENCHES = {"channel": channel, "yield": yield_, "recovery": recovery,
-           "walk": walk, "tot": tot, "noise": noise, "scurve": scurve, "ends": ends}
+           "walk": walk, "tot": tot, "noise": noise, "scurve": scurve, "ends": ends, "scan": scan}
 
 
 def main(argv):

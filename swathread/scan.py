@@ -1,0 +1,114 @@
+"""Threshold-scan page, from a signoff spec run of benches/scan.toml.
+
+    python3 -m swathread.scan CONFIG RUN_FOLDER INCLUDE PAGE
+
+INCLUDE is the committed threshold code, which must be the file that the run read.
+"""
+import hashlib
+import re
+import statistics
+import sys
+from pathlib import Path
+
+from swathread import MeasureError
+from swathread.cli import guarded
+from swathread.specrun import figure, list_table, load, run_words
+
+TITLE = "Threshold scan"
+NOMINAL, SAMPLED, PEAK, GAIN = "threshold", "threshold_mismatch", "threshold_peak", "gain"
+
+
+def committed_code(include, inputs):
+    include = Path(include)
+    if not include.is_file():
+        raise MeasureError(f"{include}: no such file")
+    text = include.read_text()
+    found = re.findall(r"(?m)^\.param\s+code\s*=\s*(\d+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError(f"{include}: no single '.param code=N' line")
+    ran = inputs.get(include.as_posix())
+    if ran is None:
+        raise MeasureError(f"the report does not list {include} among its inputs")
+    if ran != hashlib.sha256(include.read_bytes()).hexdigest():
+        raise MeasureError(f"{include} has changed since the run")
+    return int(found[0])
+
+
+def spread(values):
+    if len(values) < 2:
+        raise MeasureError("a spread needs two or more samples")
+    return min(values), max(values), statistics.fmean(values), statistics.stdev(values)
+
+
+def row_named(run, name):
+    for row in run.rows:
+        if row.name == name:
+            return row
+    raise MeasureError(f"{run.config} has no row {name}")
+
+
+def nominal(run, row, corner):
+    values = [case.value for case in row.cases if case.corner == corner]
+    if row.cases and len(values) != 1:
+        raise MeasureError(f"row {row.name}: {len(values)} values at {corner}, expected one")
+    return figure(values[0]) if values else "none"
+
+
+def page(run, code):
+    threshold, sampled = row_named(run, NOMINAL), row_named(run, SAMPLED)
+    peak, gain = row_named(run, PEAK), row_named(run, GAIN)
+    text = [TITLE, "=" * len(TITLE), "",
+            "The effective threshold is the least charge of one pixel pulse that makes HIT fire, with",
+            f"the committed threshold code ({code}) held at every corner. The scan bench applies one pulse",
+            "from the operating point for each charge from 30 to 72 fC in 2 fC steps, so every threshold",
+            "below is quantised to 2 fC. The peak at DIN is that of the least charge that fires, and",
+            "the gain is the peak at DIN per fC at 72 fC.", "",
+            run_words(run, "scan"), "",
+            "Nominal runs", "------------", ""]
+
+    netlists = {case.corner: case.netlist for case in threshold.cases}
+    text += list_table(["Corner", "Threshold (fC)", "Peak at DIN (mV)", "Gain (mV/fC)", "Netlist"],
+                       [[corner, nominal(run, threshold, corner), nominal(run, peak, corner),
+                         nominal(run, gain, corner), netlists.get(corner, "")] for corner in threshold.corners])
+    text += [""]
+    for row in (threshold, peak, gain):
+        if not row.cases:
+            text += [f"Row {row.name} was not measured: {row.fault}", ""]
+        missed = [case for case in row.cases if not row.met(case.value)]
+        if missed and not row.stretch:
+            where = ", ".join(f"{case.corner} ({figure(case.value)} {row.unit})" for case in missed)
+            text += [f"Row {row.name} ({row.limits} {row.unit}) is missed at {where}.", ""]
+
+    text += ["Mismatch", "--------", ""]
+    if sampled.cases:
+        lines = []
+        for corner in sampled.corners:
+            values = [case.value for case in sampled.cases if case.corner == corner]
+            if len(values) != sampled.samples:
+                raise MeasureError(f"row {sampled.name}: {len(values)} samples at {corner}, expected {sampled.samples}")
+            least, greatest, mean, sigma = spread(values)
+            lines.append([corner, len(values), *map(figure, (least, greatest, mean, sigma, mean + 3 * sigma)),
+                          nominal(run, threshold, corner)])
+        text += [f"Thresholds in fC over {sampled.samples} mismatch samples at each corner, with the nominal run beside them."]
+        if sampled.high is not None:
+            text += [f"The slow corners are budgeted at {figure(sampled.high)} fC or less with three sigma."]
+        text += [""]
+        text += list_table(["Corner", "Samples", "Least", "Greatest", "Mean", "Sigma", "Mean + 3 sigma", "Nominal"], lines)
+        text += [""]
+    else:
+        text += [f"Row {sampled.name} was not measured: {sampled.fault}", ""]
+    return "\n".join(text)
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise MeasureError("usage: python3 -m swathread.scan CONFIG RUN_FOLDER INCLUDE PAGE")
+    config, folder, include, target = argv
+    run = load(config, folder)
+    text = page(run, committed_code(include, run.inputs))
+    Path(target).write_text(text)
+    print(f"wrote {target}")
+
+
+if __name__ == "__main__":
+    sys.exit(guarded(main, sys.argv[1:]))

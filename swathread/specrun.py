@@ -1,0 +1,225 @@
+"""A signoff spec run as its report leaves it, checked against the configuration that made it."""
+import csv
+import json
+import math
+import re
+import textwrap
+import tomllib
+from dataclasses import dataclass, field
+from datetime import datetime, timezone
+from pathlib import Path
+
+from swathread import MeasureError
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
+
+
+@dataclass
+class Case:
+    corner: str
+    condition: str
+    value: float
+    netlist: str
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    unit: str
+    low: float | None
+    high: float | None
+    corners: list
+    samples: int
+    stretch: bool
+    fault: str = ""
+    cases: list = field(default_factory=list)
+
+    def met(self, value):
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    @property
+    def limits(self):
+        words = [f"at {word} {bar:g}" for word, bar in (("least", self.low), ("most", self.high)) if bar is not None]
+        return ", ".join(words) or "none"
+
+
+@dataclass
+class SpecRun:
+    config: str
+    name: str
+    verdict: str
+    stamp: datetime
+    spec_status: str
+    corners: list
+    rows: list
+    cells: dict
+    inputs: dict
+
+
+def read_config(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such configuration")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: not TOML ({error})") from None
+    if "include" in config:
+        raise MeasureError(f"{path}: includes another file, which this reader does not follow")
+    if not config.get("corner") or not config.get("spec"):
+        raise MeasureError(f"{path}: needs [[corner]] and [[spec]] entries")
+    return config
+
+
+def table_cells(line):
+    if not (line.startswith("|") and line.endswith("|")):
+        raise MeasureError(f"not a table line: {line}")
+    return [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
+def read_table(path, rows):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or table_cells(lines[0]) != TABLE_HEADER:
+        raise MeasureError(f"{path}: no results table header")
+    body = lines[2:]
+    if len(body) != len(rows):
+        raise MeasureError(f"{path}: {len(body)} rows, the configuration has {len(rows)}")
+    for row, line in zip(rows, body):
+        cells = table_cells(line)
+        if len(cells) != len(TABLE_HEADER):
+            raise MeasureError(f"{path}: {len(cells)} columns in: {line}")
+        if cells[0] != row.about:
+            raise MeasureError(f"{path}: row {cells[0]!r} where the configuration has {row.about!r}")
+
+
+def read_values(path, rows, corners):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    by_name = {row.name: row for row in rows}
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != VALUES_HEADER:
+            raise MeasureError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != len(VALUES_HEADER):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields")
+            name, where, text, _unit, netlist = fields
+            if name not in by_name:
+                raise MeasureError(f"{path}:{number}: row {name!r} is not in the configuration")
+            corner, _, condition = where.partition(" ")
+            if corner not in corners:
+                raise MeasureError(f"{path}:{number}: corner {corner!r} is not in the configuration")
+            if netlist not in NETLISTS:
+                raise MeasureError(f"{path}:{number}: netlist {netlist!r} is unknown")
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: value {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: value is not finite")
+            by_name[name].cases.append(Case(corner, condition, value, NETLISTS[netlist]))
+
+
+def faults(report, rows):
+    spec = report["checks"]["spec"]
+    texts = {item.get("name"): item.get("text", "") for item in spec.get("items", [])}
+    for note in spec.get("notes", []):
+        match = re.match(r"stretch row ([\w.+-]+), [^:]*: (.*)$", note)
+        if match:
+            texts[match.group(1)] = match.group(2)
+    for row in rows:
+        if not row.cases:
+            row.fault = texts.get(row.name) or "no value and no reason in the report"
+
+
+def cell_netlists(folder, cells):
+    """Which netlist each listed cell was simulated from, by the files that the run kept."""
+    found = {}
+    for cell in cells:
+        if (folder / "netlists" / f"{cell}.spice").is_file():
+            found[cell] = "extracted"
+        elif (folder / "netlists" / f"{cell}.schematic.spice").is_file():
+            found[cell] = "schematic"
+    if not found:
+        raise MeasureError(f"{folder / 'netlists'}: no netlist of {', '.join(cells)}")
+    return found
+
+
+def load(config_path, folder):
+    config = read_config(config_path)
+    folder = Path(folder)
+    report_path = folder / "report.json"
+    if not report_path.is_file():
+        raise MeasureError(f"{report_path}: no such report")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{report_path}: not JSON ({error})") from None
+    if not isinstance(report, dict):
+        raise MeasureError(f"{report_path}: not a report")
+    for key in ("name", "verdict", "checks"):
+        if key not in report:
+            raise MeasureError(f"{report_path}: no {key!r}")
+    name = config.get("name", Path(config_path).stem)
+    if report["name"] != name:
+        raise MeasureError(f"{report_path}: a run of {report['name']!r}, not of {name!r}")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or "status" not in spec:
+        raise MeasureError(f"{report_path}: no spec check")
+
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    typical = [name for name, corner in corners.items()
+               if corner.get("process", "tt") == "tt" and "res" not in corner and "cap" not in corner]
+    rows = []
+    for entry in config["spec"]:
+        # sampled rows without corners of their own run at the typical corner alone
+        named = entry.get("corners") or (typical[:1] if entry.get("samples") else list(corners))
+        rows.append(Row(entry["name"], entry.get("about", entry["name"]), entry.get("unit", ""),
+                        entry.get("min"), entry.get("max"), named,
+                        entry.get("samples", 0), entry.get("stretch", False)))
+    read_table(folder / "spec" / "table.md", rows)
+    read_values(folder / "spec" / "values.csv", rows, corners)
+    faults(report, rows)
+    for row in rows:
+        if row.cases and {case.corner for case in row.cases} != set(row.corners):
+            raise MeasureError(f"row {row.name}: values at {sorted({c.corner for c in row.cases})}, "
+                               f"the configuration names {row.corners}")
+
+    stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc)
+    cells = cell_netlists(folder, config.get("library", {}).get("cells", []))
+    return SpecRun(str(config_path), name, report["verdict"], stamp, spec["status"],
+                   list(corners.values()), rows, cells, report.get("inputs", {}))
+
+
+def netlist_words(run):
+    words = {"schematic": "schematic", "extracted": "extracted layout"}
+    return " ".join(f"Cells simulated from their {words[kind]}: "
+                    f"{', '.join(sorted(cell for cell, used in run.cells.items() if used == kind))}."
+                    for kind in ("schematic", "extracted") if kind in run.cells.values())
+
+
+def run_words(run, target):
+    text = (f"Run: ``signoff run {run.config} --only spec``, report of {run.stamp:%Y-%m-%d %H:%M} UTC, "
+            f"verdict {run.verdict}, spec check {run.spec_status}. {netlist_words(run)} "
+            f"This page is generated by ``make {target}`` and must not be edited.")
+    return textwrap.fill(text, 90, break_on_hyphens=False, break_long_words=False)
+
+
+def list_table(header, lines, widths=None):
+    out = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        out.append("   :widths: " + " ".join(str(width) for width in widths))
+    out.append("")
+    for cells in [header, *lines]:
+        for number, cell in enumerate(cells):
+            out.append((("   * -" if number == 0 else "     -") + f" {cell}").rstrip())
+    return out
+
+
+def figure(value):
+    return f"{value:.4g}"

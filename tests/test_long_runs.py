@@ -1,0 +1,377 @@
+import csv
+import hashlib
+import json
+import os
+from datetime import datetime, timezone
+
+import numpy as np
+import pytest
+
+from swathread import MeasureError
+from swathread.crossings import main as crossings_main
+from swathread.post import SCAN_FC, least_firing, main as post_main
+from swathread.scan import committed_code, main as scan_main, spread
+
+STAMP = datetime(2025, 3, 4, 5, 6, tzinfo=timezone.utc).timestamp()
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{v:.9e}" for v in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+# least charge that fires
+
+def test_least_firing_charge():
+    charges = list(SCAN_FC)
+    assert least_firing(charges, [int(q >= 48) for q in charges]) == 48
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_firing_charge_in_either_order(order):
+    charges = [30, 40, 50, 60, 70][::order]
+    hits = [int(q >= 50) for q in charges]
+    assert least_firing(charges, hits) == 50
+
+
+def test_double_hits_still_fire():
+    assert least_firing([30, 32, 34, 36], [0, 1, 2, 1]) == 32
+
+
+@pytest.mark.parametrize("hits", [
+    [0, 0, 0, 0],
+    [1, 1, 1, 1],
+    [0, 1, 0, 1],
+])
+def test_scan_without_a_clean_edge_fails(hits):
+    with pytest.raises(MeasureError):
+        least_firing([30, 32, 34, 36], hits)
+
+
+def test_scan_of_one_charge_fails():
+    with pytest.raises(MeasureError):
+        least_firing([40], [1])
+
+
+# scan post function
+
+def scan_run(folder, threshold_fc, gain_mv_fc, charges=SCAN_FC, skip=()):
+    time = np.linspace(0, 80e-9, 8001)
+    for charge in charges:
+        if charge in skip:
+            continue
+        peak = charge * 1e-15 / 0.8e-9
+        current = np.interp(time, [20e-9, 20.2e-9, 20.8e-9, 21e-9], [0, peak, peak, 0], left=0, right=0)
+        # the peak bends by 0.05 mV a fC below 72 fC, so the gain is only right at 72 fC
+        peak_mv = gain_mv_fc * charge + 0.05 * (72 - charge)
+        din = 0.9 - peak_mv * 1e-3 * np.interp(time, [20e-9, 24e-9, 60e-9], [0, 1, 0], left=0, right=0)
+        hit = 1.8 * ((time > 25e-9) & (time < 35e-9)) if charge >= threshold_fc else 0 * time
+        write_table(folder / f"hit_{charge}f.dat", ["time", "i(vpix)", "v(hit)", "v(vdd)", "din"],
+                    [time, -current, hit, 1.8 + 0 * time, din])
+
+
+def test_scan_prints_threshold_and_gain(tmp_path, capsys):
+    scan_run(tmp_path, 52, 0.9)
+    post_main(["scan", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "threshold_fc = 52.0\n" in out
+    assert "threshold_mv = 47.80\n" in out
+    assert "gain_mv_fc = 0.9000\n" in out
+    assert "50:0 52:1" in out
+
+
+def test_scan_with_a_missing_file_fails(tmp_path):
+    scan_run(tmp_path, 52, 0.9, skip=(60,))
+    with pytest.raises(MeasureError, match="hit_60f.dat"):
+        post_main(["scan", str(tmp_path)])
+
+
+def test_scan_with_a_wrong_charge_fails(tmp_path):
+    scan_run(tmp_path, 52, 0.9)
+    scan_run(tmp_path, 52, 0.9, charges=[80])
+    (tmp_path / "hit_80f.dat").rename(tmp_path / "hit_40f.dat")
+    with pytest.raises(MeasureError, match="not the scan"):
+        post_main(["scan", str(tmp_path)])
+
+
+# signoff run folders
+
+CONFIG = """\
+kind = "models"
+kit = "sky130"
+[models]
+no_liberty = "test"
+[library]
+cells = ["csa", "bias", "acc", "dac", "disc"]
+[[corner]]
+name = "cold"
+process = "ss"
+vdd = 1.62
+temp = 0
+res = "low"
+cap = "low"
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 1.98
+temp = 85
+[[spec]]
+name = "pm"
+figure = "loop.pm_deg"
+min = 45
+unit = "deg"
+at = {csrc = [0.0, 1e-12]}
+about = "Phase margin"
+[[spec]]
+name = "step"
+figure = "dac.step_mv"
+min = 1.2
+max = 2.5
+unit = "mV"
+about = "Step | at DIN"
+"""
+
+VALUES = [
+    ["pm", "cold csrc=0.0", "67.36", "deg", "schematic"],
+    ["pm", "cold csrc=1e-12", "70.1", "deg", "schematic"],
+    ["pm", "hot csrc=0.0", "52.5", "deg", "schematic"],
+    ["pm", "hot csrc=1e-12", "44.5", "deg", "schematic"],
+    ["step", "cold", "2.6", "mV", "configured"],
+    ["step", "hot", "1.75", "mV", "configured"],
+]
+
+
+def run_folder(root, name, config, table_rows, values, report=None):
+    (root / f"{name}.toml").write_text(config)
+    folder = root / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(HEADER + "".join(f"| {about} | x | x | x | x | x | x | {status} |\n"
+                                                                 for about, status in table_rows))
+    with open(folder / "spec" / "values.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        writer.writerows(values)
+    report = report or {"name": name, "verdict": "PARTIAL",
+                        "checks": {"spec": {"status": "fail", "items": [], "notes": [
+                            "disc, sky130_fd_sc_hd__buf_1: simulated from the SPICE netlist, with no layout extracted",
+                            "csa, bias and 1 more: simulated from the SPICE netlist, with no layout extracted"]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "netlists").mkdir()
+    for cell in ("acc", "csa", "disc.schematic", "csa.schematic", "sky130_fd_sc_hd__buf_1.schematic"):
+        (folder / "netlists" / f"{cell}.spice").write_text("*\n")
+    os.utime(folder / "report.json", (STAMP, STAMP))
+    return str(root / f"{name}.toml"), folder
+
+
+def crossing_folder(tmp_path, values=VALUES, report=None):
+    rows = [("Phase margin", "missed on the schematic"), (r"Step \| at DIN", "missed")]
+    return run_folder(tmp_path, "crossings", CONFIG, rows, values, report)
+
+
+def list_rows(text):
+    rows, current = [], None
+    for line in text.splitlines():
+        if line.startswith("   * -"):
+            current = [line[7:]]
+            rows.append(current)
+        elif line.startswith("     -") and current is not None:
+            current.append(line[7:])
+        else:
+            current = None
+    return rows
+
+
+def test_crossings_page_lists_every_case(tmp_path):
+    config, folder = crossing_folder(tmp_path)
+    page = tmp_path / "crossings.rst"
+    crossings_main([config, str(folder), str(page)])
+    text = page.read_text()
+    rows, text = list_rows(text), " ".join(text.split())
+    assert ["pm", "hot", "csrc=1e-12", "44.5", "deg", "missed", "schematic"] in rows
+    assert ["pm", "cold", "csrc=0.0", "67.36", "deg", "met", "schematic"] in rows
+    assert ["step", "cold", "", "2.6", "mV", "missed", "extracted"] in rows
+    assert ["step", "hot", "", "1.75", "mV", "met", "extracted"] in rows
+    assert ["Step | at DIN", "at least 1.2, at most 2.5", "mV"] == rows[rows.index(["Row", "Description", "Limit", "Unit"]) + 2][1:]
+    assert ["hot", "ff", "typical", "1.98", "85"] in rows
+    assert ["cold", "ss", "low", "1.62", "0"] in rows
+    assert "2 of 6 cases are missed:" in text
+    assert "- pm at hot csrc=1e-12: 44.5 deg" in text
+    assert "- step at cold: 2.6 mV" in text
+    assert "2025-03-04 05:06 UTC, verdict PARTIAL, spec check fail" in text
+    assert "Cells simulated from their schematic: disc. Cells simulated from their extracted layout: acc, csa." in text
+    assert "generated by ``make crossings`` and must not be edited" in text
+
+
+def test_crossings_page_names_a_row_that_was_not_measured(tmp_path):
+    report = {"name": "crossings", "verdict": "FAIL", "checks": {"spec": {"status": "fail", "items": [
+        {"name": "step", "status": "fail", "text": "2 of 2 runs gave no value: at cold, the run timed out"}]}}}
+    config, folder = crossing_folder(tmp_path, VALUES[:4], report)
+    page = tmp_path / "crossings.rst"
+    crossings_main([config, str(folder), str(page)])
+    text = page.read_text()
+    assert ["step", "hot", "", "none", "mV", "not measured", ""] in list_rows(text)
+    text = " ".join(text.split())
+    assert "Row step was not measured: 2 of 2 runs gave no value: at cold, the run timed out" in text
+
+
+@pytest.mark.parametrize("damage", [
+    "no report", "garbled report", "other run", "no spec check", "no table", "table row renamed",
+    "no values", "bad value", "unknown row", "unknown corner", "corner missing", "no netlists",
+])
+def test_crossings_page_refuses_a_damaged_run(tmp_path, damage):
+    config, folder = crossing_folder(tmp_path)
+    report = folder / "report.json"
+    table, values = folder / "spec" / "table.md", folder / "spec" / "values.csv"
+    if damage == "no report":
+        report.unlink()
+    elif damage == "garbled report":
+        report.write_text(report.read_text()[:40])
+    elif damage == "other run":
+        report.write_text(report.read_text().replace('"crossings"', '"swathread"'))
+    elif damage == "no spec check":
+        report.write_text(json.dumps({"name": "crossings", "verdict": "PASS", "checks": {}}))
+    elif damage == "no table":
+        table.unlink()
+    elif damage == "table row renamed":
+        table.write_text(table.read_text().replace("Phase margin", "Gain"))
+    elif damage == "no values":
+        values.unlink()
+    elif damage == "bad value":
+        values.write_text(values.read_text().replace("70.1", "seventy"))
+    elif damage == "unknown row":
+        values.write_text(values.read_text() + "gain,hot,3,dB,schematic\n")
+    elif damage == "unknown corner":
+        values.write_text(values.read_text().replace("hot csrc=0.0", "warm csrc=0.0"))
+    elif damage == "no netlists":
+        for path in (folder / "netlists").iterdir():
+            path.unlink()
+    elif damage == "corner missing":
+        values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("step,hot")))
+    page = tmp_path / "crossings.rst"
+    with pytest.raises(MeasureError):
+        crossings_main([config, str(folder), str(page)])
+    assert not page.exists()
+
+
+# threshold scan page
+
+SCAN_CONFIG = """\
+kind = "models"
+kit = "sky130"
+[models]
+no_liberty = "test"
+[library]
+cells = ["csa", "bias", "acc", "dac", "disc"]
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 85
+res = "high"
+cap = "high"
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.98
+temp = 0
+res = "low"
+cap = "low"
+[[spec]]
+name = "threshold"
+figure = "scan.threshold_fc"
+unit = "fC"
+stretch = true
+[[spec]]
+name = "threshold_peak"
+figure = "scan.threshold_mv"
+unit = "mV"
+stretch = true
+[[spec]]
+name = "gain"
+figure = "scan.gain_mv_fc"
+min = 0.9
+max = 1.0
+unit = "mV/fC"
+[[spec]]
+name = "threshold_mismatch"
+figure = "scan.threshold_fc"
+max = 65
+unit = "fC"
+stretch = true
+samples = 4
+corners = ["ss_hot", "ff_cold"]
+"""
+
+NOMINAL = {"tt": (48, 46.7, 0.988), "ss_hot": (54, 47.1, 0.87), "ff_cold": (44, 45.0, 1.04)}
+SAMPLES = {"ss_hot": [50, 46, 56, 48], "ff_cold": [44, 48, 42, 46]}
+
+
+def scan_folder(tmp_path, samples=SAMPLES, include_text=".param code=12\n"):
+    include = tmp_path / "threshold.inc"
+    include.write_text(include_text)
+    values = [[name, corner, str(figures[number]), "", "schematic"]
+              for number, name in enumerate(["threshold", "threshold_peak", "gain"])
+              for corner, figures in NOMINAL.items()]
+    values += [["threshold_mismatch", f"{corner} sample {number + 1}", str(value), "fC", "schematic"]
+               for corner, found in samples.items() for number, value in enumerate(found)]
+    report = {"name": "scan", "verdict": "PARTIAL", "inputs": {include.as_posix(): hashlib.sha256(include.read_bytes()).hexdigest()},
+              "checks": {"spec": {"status": "n/a", "items": [], "notes": []}}}
+    rows = [(name, "measured (stretch)") for name in ["threshold", "threshold_peak", "gain", "threshold_mismatch"]]
+    config, folder = run_folder(tmp_path, "scan", SCAN_CONFIG, rows, values, report)
+    return config, folder, include
+
+
+def test_scan_page_gives_nominal_and_spread(tmp_path):
+    config, folder, include = scan_folder(tmp_path)
+    page = tmp_path / "scan.rst"
+    scan_main([config, str(folder), str(include), str(page)])
+    text = page.read_text()
+    rows, text = list_rows(text), " ".join(text.split())
+    assert ["ss_hot", "54", "47.1", "0.87", "schematic"] in rows
+    assert ["tt", "48", "46.7", "0.988", "schematic"] in rows
+    sigma_hot = np.std([50, 46, 56, 48], ddof=1)
+    assert ["ss_hot", "4", "46", "56", "50", f"{sigma_hot:.4g}", f"{50 + 3 * sigma_hot:.4g}", "54"] in rows
+    assert ["ff_cold", "4", "42", "48", "45", f"{np.std([44, 48, 42, 46], ddof=1):.4g}"] == rows[-1][:6]
+    assert "Row gain (at least 0.9, at most 1 mV/fC) is missed at ss_hot (0.87 mV/fC), ff_cold (1.04 mV/fC)." in text
+    assert "committed threshold code (12)" in text
+    assert "generated by ``make scan``" in text
+
+
+@pytest.mark.parametrize("values", [[46, 50, 56, 48], [56, 50, 48, 46], [48, 56, 46, 50]])
+def test_spread_in_any_order(values):
+    least, greatest, mean, sigma = spread(values)
+    assert (least, greatest, mean) == (46, 56, 50)
+    assert sigma == pytest.approx(np.std(values, ddof=1))
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(MeasureError):
+        spread([48])
+
+
+def test_scan_page_refuses_a_short_sample_set(tmp_path):
+    config, folder, include = scan_folder(tmp_path, {"ss_hot": [50, 46, 56], "ff_cold": [44, 48, 42, 46]})
+    page = tmp_path / "scan.rst"
+    with pytest.raises(MeasureError, match="3 samples at ss_hot"):
+        scan_main([config, str(folder), str(include), str(page)])
+    assert not page.exists()
+
+
+def test_scan_page_refuses_a_changed_code(tmp_path):
+    config, folder, include = scan_folder(tmp_path)
+    include.write_text(".param code=13\n")
+    with pytest.raises(MeasureError, match="changed"):
+        committed_code(include, json.loads((folder / "report.json").read_text())["inputs"])
+
+
+@pytest.mark.parametrize("text", ["", "* no code\n", ".param code=12\n.param code=13\n"])
+def test_scan_page_refuses_an_include_without_one_code(tmp_path, text):
+    config, folder, include = scan_folder(tmp_path, include_text=text)
+    with pytest.raises(MeasureError):
+        scan_main([config, str(folder), str(include), str(tmp_path / "scan.rst")])
