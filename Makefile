@@ -37,19 +37,20 @@ threshold: venv layout
 	python3 -m swathread.threshold signoff/swathread.toml benches/threshold.inc
 
 results: venv
-	python3 -m swathread.results build/signoff/swathread/report.json README.md
+	python3 -m swathread.results build/signoff/swathread/report.json README.md "$(WHERE)"
+	python3 -m swathread.results build/signoff/disc/report.json README.md "$(WHERE)"
 
 # long runs outside CI, each writing its page in doc/
 # The page is written when signoff judged the rows (status 0 or 1), so a missed
 # case is still recorded, and the target then fails with signoff's status.
 .PHONY: crossings scan
 
-crossings: venv
+crossings: venv layout
 	signoff run benches/crossings.toml --only spec -j 4; status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	python3 -m swathread.crossings benches/crossings.toml build/signoff/crossings doc/crossings.rst && exit $$status
 
-scan: venv
+scan: venv layout
 	signoff run benches/scan.toml --only spec -j 4; status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	python3 -m swathread.scan benches/scan.toml build/signoff/scan benches/threshold.inc doc/scan.rst && exit $$status

@@ -60,7 +60,21 @@ the sensitivity budget. This is the first of the attempts on this case, and
 the row stays on the pending list.
 
 The same slowness shows in the threshold scan at tt, which chose code 12
-(about 33 mV at DIN) although a 48 fC pulse peaks near 48 mV there. A pulse
-must overdrive the discriminator for several nanoseconds before HIT rises, so
-the committed code absorbs that overdrive. The code is to be chosen again once
-the discriminator meets the sensitivity budget.
+(about 33 mV at DIN) on the schematic although a 48 fC pulse peaks near 48 mV
+there. A pulse must overdrive the discriminator for several nanoseconds before
+HIT rises, so the committed code absorbs that overdrive. The code is to be
+chosen again once the discriminator meets the sensitivity budget.
+
+Extracted discriminator slower than its wire estimate
+-----------------------------------------------------
+
+The schematic of the discriminator carried 27 fF of estimated wire load in
+all. Extraction of the drawn cell gives 166 fF of wiring capacitance (figure
+``disc.wiring_fF`` of ``signoff run signoff/disc.toml``). The largest shares
+are on the tail (42 fF) and on the two pair outputs (24 fF each, against 3 fF
+estimated), whose tracks run across both rows of the common-centroid pair.
+With the extracted netlist the sense bench in ss_hot fires after 11.0 ns on
+4 mV held for 100 ns, against 8.4 ns on the schematic, and at code 12 a 48 fC
+pulse no longer fired at tt. The threshold scan was repeated with the
+extracted cell (``make threshold``) and chose code 10, which every row now
+uses.

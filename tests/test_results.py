@@ -3,7 +3,7 @@ import json
 import pytest
 
 from swathread import MeasureError
-from swathread.results import BEGIN, END, drawn_netlist, main, rows_of, table
+from swathread.results import check_lines, short, drawn_netlist, main, markers, rows_of, table
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,8 @@ def test_drawn_netlist_without_a_run_fails(tmp_path):
 def test_table_names_the_rows_of_each_netlist(tmp_path):
     report = write_run(tmp_path / "run", {"loop": "* csa", "offset": "* disc, extracted by Magic"})
     text = table(report, "from a test", write_config(tmp_path))
-    assert text.startswith(BEGIN) and text.endswith(END)
+    begin, end = markers("chan")
+    assert text.startswith(begin) and text.endswith(end)
     assert "verdict OPEN" in text and "from a test" in text
     assert "extracted layout (capacitance only) in the benches of rows offset_sigma." in text
     assert "The benches of rows pm contain no discriminator." in text
@@ -105,3 +106,41 @@ def test_readme_without_markers_is_left_alone(tmp_path):
     with pytest.raises(MeasureError):
         main([str(report), str(readme)])
     assert readme.read_text() == "# title\n"
+
+
+def test_readme_block_of_the_run_is_replaced(tmp_path, monkeypatch):
+    report = write_run(tmp_path / "run", {"loop": "* csa", "offset": "* disc"})
+    write_config(tmp_path)
+    begin, end = markers("chan")
+    other = "\n".join(markers("other"))
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# title\n{begin}\nold table\n{end}\n{other}\n")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "chan.toml").write_text((tmp_path / "chan.toml").read_text())
+    monkeypatch.chdir(tmp_path)
+    main([str(report), str(readme)])
+    text = readme.read_text()
+    assert "old table" not in text and "| Offset | at most 5 |" in text
+    assert text.endswith(f"{end}\n{other}\n")
+
+
+def test_checks_of_a_drawn_cell_are_listed():
+    report = {"checks": {"lvs": {"status": "pass", "items": [{"name": "disc", "text": "30 devices match"}]},
+                         "spec": {"status": "fail"}},
+              "figures": {"disc.area_um2": 1270.55025, "spec.offset_sigma": 1.2}}
+    lines = check_lines(report)
+    assert lines == ["- LVS: pass (disc: 30 devices match)", "- Figures: disc.area_um2 = 1270.6", ""]
+
+
+def test_a_run_without_drawn_checks_lists_nothing():
+    assert check_lines({"checks": {"spec": {"status": "pass"}}, "figures": {"spec.pm": 65}}) == []
+
+
+@pytest.mark.parametrize("text, words", [
+    ("caught by lvs:disc: nfet_01v8: 12 in the layout, 11 in the schematic", "caught by lvs:disc"),
+    ("caught by spec:pm: 34.78 deg (at least 45) at ff_cold", "caught by spec:pm"),
+    ("166.2 fF and 0 resistors of wiring in build/signoff/disc/netlists/disc.spice", "166.2 fF and 0 resistors of wiring"),
+    ("no violation", "no violation"),
+])
+def test_item_words_are_shortened(text, words):
+    assert short(text) == words
