@@ -8,6 +8,10 @@ Each finding below names its failing case, its severity, the fix that the
 design carries and the row or run of this project that covers it. Rows are
 those of ``signoff/swathread.toml`` and its locked limits.
 
+The crossing corners (``make crossings``, run of 2026-12-22 16:10 UTC with
+the extracted discriminator) added no case, because every block's shortest
+bench met its rows at all six crossings.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 26 26
@@ -92,6 +96,15 @@ those of ``signoff/swathread.toml`` and its locked limits.
        then rests close to the trip point of the common-source stage, whose
        load current is set by a replica PMOS driven from the other
        preamplifier output, so the stage trips where the two outputs cross.
+       The discriminator still misses 4 mV held for 1 ns, but the threshold
+       code, chosen at typical with the extracted discriminator (code 10),
+       absorbs its slowness. The charge scan of ``make scan`` (run of
+       2026-12-22 16:25 UTC, extracted discriminator, other blocks from
+       their schematics) gives an effective threshold of 48 to 52 fC at
+       the four corners, and 44 to 58 fC over 40 samples in ss_hot,
+       ss_cold and ff_cold, so 72 fC keeps at least 14 fC and 24 fC stays
+       at least 20 fC below.
      - Row sense of this project (bench sense, ss_hot): 4 mV of overdrive
-       for 1 ns must give exactly one hit. The yield rows cover the
-       mismatch samples.
+       for 1 ns must give exactly one hit. It is still missed and stays on
+       the pending list. The yield rows cover the mismatch samples, and the
+       threshold scan (``make scan``) records the effective threshold.

@@ -10,10 +10,13 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from swathread import MeasureError
+from swathread.results import drawn_netlist
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic": "schematic", "configured": "extracted", "layout": "extracted"}
+NETLISTS = ("schematic", "configured", "layout")
+# signoff calls a bench "schematic" when any of its cells is, so each case names the drawn cell's netlist instead
+DRAWN_WORDS = {"extracted": "disc extracted", "schematic": "schematic", "absent": "schematic"}
 
 
 @dataclass
@@ -27,6 +30,7 @@ class Case:
 @dataclass
 class Row:
     name: str
+    bench: str
     about: str
     unit: str
     low: float | None
@@ -122,7 +126,7 @@ def read_values(path, rows, corners):
                 raise MeasureError(f"{path}:{number}: value {text!r} is not a number") from None
             if not math.isfinite(value):
                 raise MeasureError(f"{path}:{number}: value is not finite")
-            by_name[name].cases.append(Case(corner, condition, value, NETLISTS[netlist]))
+            by_name[name].cases.append(Case(corner, condition, value, netlist))
 
 
 def faults(report, rows):
@@ -179,12 +183,17 @@ def load(config_path, folder):
     for entry in config["spec"]:
         # sampled rows without corners of their own run at the typical corner alone
         named = entry.get("corners") or (typical[:1] if entry.get("samples") else list(corners))
-        rows.append(Row(entry["name"], entry.get("about", entry["name"]), entry.get("unit", ""),
+        rows.append(Row(entry["name"], entry["figure"].split(".")[0], entry.get("about", entry["name"]), entry.get("unit", ""),
                         entry.get("min"), entry.get("max"), named,
                         entry.get("samples", 0), entry.get("stretch", False)))
     read_table(folder / "spec" / "table.md", rows)
     read_values(folder / "spec" / "values.csv", rows, corners)
     faults(report, rows)
+    for row in rows:
+        if row.cases:
+            words = DRAWN_WORDS[drawn_netlist(folder / "spec", row.bench)]
+            for case in row.cases:
+                case.netlist = words
     for row in rows:
         if row.cases and {case.corner for case in row.cases} != set(row.corners):
             raise MeasureError(f"row {row.name}: values at {sorted({c.corner for c in row.cases})}, "

@@ -1,6 +1,7 @@
 import csv
 import hashlib
 import json
+import re
 import os
 from datetime import datetime, timezone
 
@@ -157,6 +158,13 @@ def run_folder(root, name, config, table_rows, values, report=None):
                             "disc, sky130_fd_sc_hd__buf_1: simulated from the SPICE netlist, with no layout extracted",
                             "csa, bias and 1 more: simulated from the SPICE netlist, with no layout extracted"]}}}
     (folder / "report.json").write_text(json.dumps(report))
+    benches = {line.split('"')[1]: line.split('"')[3].split(".")[0]
+               for line in re.findall(r'name = "[^"]+"\nfigure = "[^"]+"', config)}
+    for row, _where, _value, _unit, netlist in values:
+        run = folder / "spec" / benches[row] / "tt"
+        run.mkdir(parents=True, exist_ok=True)
+        header = "* disc, extracted by Magic" if netlist == "configured" else "* csa"
+        (run / "cells.spice").write_text(f"* The cells of bench {benches[row]}\n{header}\n")
     (folder / "netlists").mkdir()
     for cell in ("acc", "csa", "disc.schematic", "csa.schematic", "sky130_fd_sc_hd__buf_1.schematic"):
         (folder / "netlists" / f"{cell}.spice").write_text("*\n")
@@ -190,8 +198,8 @@ def test_crossings_page_lists_every_case(tmp_path):
     rows, text = list_rows(text), " ".join(text.split())
     assert ["pm", "hot", "csrc=1e-12", "44.5", "deg", "missed", "schematic"] in rows
     assert ["pm", "cold", "csrc=0.0", "67.36", "deg", "met", "schematic"] in rows
-    assert ["step", "cold", "", "2.6", "mV", "missed", "extracted"] in rows
-    assert ["step", "hot", "", "1.75", "mV", "met", "extracted"] in rows
+    assert ["step", "cold", "", "2.6", "mV", "missed", "disc extracted"] in rows
+    assert ["step", "hot", "", "1.75", "mV", "met", "disc extracted"] in rows
     assert ["Step | at DIN", "at least 1.2, at most 2.5", "mV"] == rows[rows.index(["Row", "Description", "Limit", "Unit"]) + 2][1:]
     assert ["hot", "ff", "typical", "1.98", "85"] in rows
     assert ["cold", "ss", "low", "1.62", "0"] in rows
