@@ -105,7 +105,6 @@ def table(report_path, where="", config_folder=Path("signoff")):
     rows = (spec / "table.md").read_text().strip().splitlines()
     with open(spec / "values.csv", newline="") as handle:
         values = list(csv.DictReader(handle))
-    netlists = sorted({row["netlist"] for row in values})
     measured = list(dict.fromkeys(row["row"] for row in values))
     if not rows or not rows[0].startswith("| Row |"):
         raise MeasureError(f"{spec / 'table.md'}: not a results table")
@@ -114,7 +113,7 @@ def table(report_path, where="", config_folder=Path("signoff")):
     begin, end = markers(report["name"])
     lines = [begin, "",
              f"Run: `signoff run signoff/{report['name']}.toml`{' ' + where if where else ''}, {stamp:%Y-%m-%d %H:%M} UTC, "
-             f"verdict {report['verdict']}. Netlists: {', '.join(netlists) or 'none'}.", ""]
+             f"verdict {report['verdict']}.", ""]
     lines += [drawn_sentence(spec, Path(config_folder) / f"{report['name']}.toml", measured), ""]
     lines += check_lines(report)
     lines += rows
