@@ -16,13 +16,13 @@ diffusion, poly, the poly resistor marker and metal 1 to 3.
 Floorplan
 ---------
 
-The cell is 30.1 um wide and 42.2 um high (1271 um2). From the bottom it
-contains the bias row, the input pair in two rows, the small NMOS row of the
-hysteresis switch and the inverters, and the PMOS row in one n-well under
-the VDD rail. Substrate tap rails at VSS run under the bias row, between the
-bias row and the pair, above the pair and under the small NMOS row, and are
-joined at both edges of the cell. An n-tap rail runs along the top of the
-n-well. The cell has one VSS.
+The cell is 30.1 um wide and 42.2 um high (1270.6 um2 in the CI run named
+in the README). From the bottom it contains the bias row, the input pair in
+two rows, the small NMOS row of the hysteresis switch and the inverters, and
+the PMOS row in one n-well under the VDD rail. Substrate tap rails at VSS run
+under the bias row, between the bias row and the pair, above the pair and
+under the small NMOS row, and are joined at both edges of the cell. An n-tap
+rail runs along the top of the n-well. The cell has one VSS.
 
 Matching
 --------

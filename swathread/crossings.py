@@ -22,6 +22,38 @@ def verdict(row, value):
     return word + " (stretch)" * row.stretch
 
 
+def worst(row, found):
+    """The case nearest to failing: least against a lower bound, greatest against an upper one."""
+    if not found:
+        raise MeasureError(f"row {row.name}: no case to pick a worst from")
+    def margin(case):
+        sides = [case.value - row.low if row.low is not None else None,
+                 row.high - case.value if row.high is not None else None]
+        return min(side for side in sides if side is not None)
+    if row.low is None and row.high is None:
+        raise MeasureError(f"row {row.name} has no bound, so it has no worst case")
+    return min(found, key=margin)
+
+
+def summary(run):
+    """Worst figure of each measured row at each corner, with its condition where there are several."""
+    lines = []
+    for row in run.rows:
+        if not row.cases:
+            continue
+        cells = []
+        for corner in run.corners:
+            found = [case for case in row.cases if case.corner == corner["name"]]
+            if not found:
+                cells.append("")
+                continue
+            case = worst(row, found)
+            text = figure(case.value) + (f" ({case.condition})" if len(found) > 1 else "")
+            cells.append(text if row.met(case.value) else f"missed: {text}")
+        lines.append([f"{row.name} ({row.unit})" if row.unit else row.name, *cells])
+    return lines
+
+
 def cases(run):
     lines, missed, unmeasured = [], [], []
     for row in run.rows:
@@ -63,6 +95,9 @@ def page(run):
             text += [f"{len(missed)} of {total} cases are missed:", ""] + [f"- {case}" for case in missed] + [""]
         for row in unmeasured:
             text += [f"Row {row.name} was not measured: {row.fault}", ""]
+    text += ["The worst case of each row at each corner:", ""]
+    text += list_table(["Row", *[corner["name"] for corner in run.corners]], summary(run))
+    text += ["", "Every case:", ""]
     text += list_table(["Row", "Corner", "Condition", "Figure", "Unit", "Result", "Netlist"], lines,
                        [12, 14, 14, 10, 6, 12, 10])
     return "\n".join(text) + "\n"

@@ -203,6 +203,9 @@ def test_crossings_page_lists_every_case(tmp_path):
     assert ["Step | at DIN", "at least 1.2, at most 2.5", "mV"] == rows[rows.index(["Row", "Description", "Limit", "Unit"]) + 2][1:]
     assert ["hot", "ff", "typical", "1.98", "85"] in rows
     assert ["cold", "ss", "low", "1.62", "0"] in rows
+    assert ["Row", "cold", "hot"] in rows
+    assert ["pm (deg)", "67.36 (csrc=0.0)", "missed: 44.5 (csrc=1e-12)"] in rows
+    assert ["step (mV)", "missed: 2.6", "1.75"] in rows
     assert "2 of 6 cases are missed:" in text
     assert "- pm at hot csrc=1e-12: 44.5 deg" in text
     assert "- step at cold: 2.6 mV" in text
@@ -383,3 +386,24 @@ def test_scan_page_refuses_an_include_without_one_code(tmp_path, text):
     config, folder, include = scan_folder(tmp_path, include_text=text)
     with pytest.raises(MeasureError):
         scan_main([config, str(folder), str(include), str(tmp_path / "scan.rst")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_is_nearest_a_bound_in_either_order(order):
+    from swathread.crossings import worst
+    from swathread.specrun import Case, Row
+    lower = Row("pm", "loop", "pm", "deg", 45, None, ["hot"], 0, False)
+    upper = Row("cur", "dac", "cur", "uA", None, 6, ["hot"], 0, False)
+    both = Row("step", "dac", "step", "mV", 1.2, 2.5, ["hot"], 0, False)
+    found = [Case("hot", "", value, "schematic") for value in (1.3, 2.0, 2.45)][::order]
+    assert worst(lower, found).value == 1.3
+    assert worst(upper, found).value == 2.45
+    assert worst(both, found).value == 2.45
+    assert worst(both, [Case("hot", "", value, "") for value in (1.25, 2.0)][::order]).value == 1.25
+
+
+def test_worst_case_of_nothing_fails():
+    from swathread.crossings import worst
+    from swathread.specrun import Row
+    with pytest.raises(MeasureError):
+        worst(Row("pm", "loop", "pm", "deg", 45, None, ["hot"], 0, False), [])
