@@ -1,5 +1,6 @@
 """Plot of DIN and HIT from a channel run: python3 -m swathread.plot HIT_DAT PNG"""
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -7,12 +8,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from swathread.cli import guarded
+from swathread.results import drawn_netlist
 from swathread.table import column, read_table
 
 
 def main(argv):
     source, target = argv
     table = read_table(source)
+    run = Path(source).parent
+    drawn = drawn_netlist(run.parent.parent, run.parent.name)
     time = column(table, "time") * 1e6
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6), dpi=100)
@@ -24,7 +28,7 @@ def main(argv):
     lower.set_ylabel("V")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)
-    upper.set_title("24, 72, 240 and 480 fC at tt, schematic", fontsize=9)
+    upper.set_title(f"24, 72, 240 and 480 fC at tt, discriminator {drawn}, other blocks schematic", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 

@@ -107,6 +107,8 @@ file changes) and the discriminator's layout into `build/gds/disc.gds`.
 | `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
 `.ci/run` installs the system tools that are missing and calls `make test`.
+`doc/channel_tt.png` is a copy of the plot of `make sim`, from its run of
+2026-12-22 16:35 UTC with code 10 and the extracted discriminator.
 
 Longer runs stay outside CI. Each writes its result into `doc/` by its
 generator and names the run that made it, misses included.
