@@ -1,6 +1,8 @@
 swathread threshold dac with the ac coupling
 .include $ROOT/ip/acc.spice
 .include $ROOT/ip/dac.spice
+.include $ROOT/benches/threshold.inc
+.csparam committed={code}
 
 * code period, the control block assumes 4 us
 .param tcode=4u
@@ -54,12 +56,13 @@ print vk
 
 let steps = 1000 * (vk[0,30] - vk[1,31])
 let vth0 = 1000 * vk[0]
-let vth12 = 1000 * vk[12]
+let vthc = 1000 * vk[committed]
 let vth31 = 1000 * vk[31]
 let step_min = vecmin(steps)
 let step_max = vecmax(steps)
 echo "vth0_mv = $&vth0"
-echo "vth12_mv = $&vth12"
+echo "vth_code_mv = $&vthc"
+echo "code = $&committed"
 echo "vth31_mv = $&vth31"
 echo "step_min_mv = $&step_min"
 echo "step_max_mv = $&step_max"

@@ -8,7 +8,7 @@ Each finding below names its failing case, its severity, the fix that the
 design carries and the row or run of this project that covers it. Rows are
 those of ``signoff/swathread.toml`` and its locked limits.
 
-The crossing corners (``make crossings``, run of 2026-12-22 16:10 UTC with
+The crossing corners (``make crossings``, run of 2026-12-22 16:41 UTC with
 the extracted discriminator) added no case, because every block's shortest
 bench met its rows at all six crossings.
 
