@@ -1,42 +1,4 @@
-* channel with its bench sources and load
+* channel on transistors with its bench sources and load
 .include $ROOT/ip/swathread.spice
-.include $ROOT/benches/threshold.inc
-.param vstart={vdd} tramp=1n csrc=3.3p
-.param th0={code-2*floor(code/2)} th1={floor(code/2)-2*floor(code/4)}
-.param th2={floor(code/4)-2*floor(code/8)} th3={floor(code/8)-2*floor(code/16)}
-.param th4={floor(code/16)-2*floor(code/32)}
-
 xch in hit th0 th1 th2 th3 th4 iref vref vdd 0 swathread
-
-* supply through its source impedance
-vsupply supply 0 pwl(0 {vstart} {tramp} {vdd})
-rsupply supply vdd 0.5
-
-* references
-vvref vrefsource 0 {vref}
-rvref vrefsource vref 1k
-iiref 0 iref {iref}
-riref iref 0 10meg
-
-* code pins from static levels
-vcode0 code0 0 {th0*vdd}
-vcode1 code1 0 {th1*vdd}
-vcode2 code2 0 {th2*vdd}
-vcode3 code3 0 {th3*vdd}
-vcode4 code4 0 {th4*vdd}
-rcode0 code0 th0 10k
-rcode1 code1 th1 10k
-rcode2 code2 th2 10k
-rcode3 code3 th3 10k
-rcode4 code4 th4 10k
-
-* pixel: source capacitance, leakage path and series resistance
-* each deck pulls its current pulses out of node pixsource
-cpix pix 0 {csrc}
-rpix pix 0 100meg
-rseries pix in 50
-vpix pix pixsource 0
-
-* hit load
-chit hit 0 2p
-xload hit 0 0 vdd vdd loadout sky130_fd_sc_hd__buf_1
+.include $ROOT/benches/surround.inc
