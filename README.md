@@ -121,13 +121,22 @@ generator and names the run that made it, misses included.
 | `make layout` | Draws the discriminator from `layout/disc.tcl` in Magic into `build/gds/disc.gds`. |
 | `make layout-png` | Plots the drawn discriminator to `doc/disc_layout.png`. |
 
-The project needs ngspice, Magic, KLayout, the sky130A PDK under `$PDK_ROOT`,
-Python 3 with the packages of `requirements.txt`, and `signoff`, the sign-off
-command of this machine. It runs the benches at every corner, checks the drawn
-discriminator (DRC, LVS and extraction), and judges each figure against the
-specification's limits in `signoff/swathread.limits.toml` and
-`signoff/disc.limits.toml`. Only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure is on the pending list.
+## Sign-off
+
+The project needs ngspice, Magic, KLayout, OpenVAF, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`,
+the sign-off command of this machine. signoff runs the benches at every
+corner, checks the drawn discriminator (DRC, LVS and extraction), and judges
+each figure against the specification's limits in
+`signoff/swathread.limits.toml` and `signoff/disc.limits.toml`. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+on the pending list, `signoff/pending`.
+
+The channel contains no digital logic. The threshold code pins are static
+levels set once, and there is no clock, register or state machine. The
+specification's checks for logic (a self-checking bench around the model, a
+reset test in Icarus, the PDK's OpenROAD flow and a planted fault in logic)
+therefore have nothing to judge, and none of them is run.
 
 ## Documents
 
