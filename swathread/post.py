@@ -71,9 +71,14 @@ def recovery(folder):
     if len(pulses) != 2:
         raise MeasureError(f"recovery needs two input pulses, found {len(pulses)}")
     first, second = pulses
-    show("width_first_ns", first.width_ns)
+
+    # a second pulse that lands while HIT is still high is lost, so it counts as no hit
     print(f"hits_second = {second.rises}")
     show("peak_second_mv", second.peak_mv)
+    if first.width_ns is None:
+        print("first pulse: HIT still high when the second pulse arrives, no width")
+    else:
+        show("width_first_ns", first.width_ns)
 
 
 def scurve(folder):

@@ -253,6 +253,26 @@ def test_post_command_counts_wrong_pulses(tmp_path, capsys):
     assert "headroom_min_mv = 400.0" in out
 
 
+def test_recovery_counts_a_second_pulse_lost_under_a_long_first_hit(tmp_path, capsys):
+    table = channel_table([(13e-9, 90e-9)], [480, 72], [10e-9, 40e-9], end=200e-9)
+    names = list(table)
+    write_table(tmp_path / "hit.dat", names, [table[name] for name in names])
+    post_main(["recovery", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "hits_second = 0" in out
+    assert "width_first_ns" not in out
+
+
+def test_recovery_prints_the_first_width_when_hit_falls(tmp_path, capsys):
+    table = channel_table([(13e-9, 30e-9), (43e-9, 50e-9)], [480, 72], [10e-9, 40e-9], end=200e-9)
+    names = list(table)
+    write_table(tmp_path / "hit.dat", names, [table[name] for name in names])
+    post_main(["recovery", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "hits_second = 1" in out
+    assert "width_first_ns = 17.000" in out
+
+
 # threshold code
 
 def test_code_is_the_highest_that_fires():
