@@ -9,7 +9,7 @@ import numpy as np
 from swathread import MeasureError
 from swathread.cli import guarded, run_folder
 from swathread.noise import enc_fc, jitter_s, rms
-from swathread.pulse import analyse, is_wrong
+from swathread.pulse import analyse, edge_ns, is_wrong
 from swathread.table import column, read_table
 from swathread.timing import min_step_ns, walk_ns
 
@@ -44,6 +44,13 @@ def channel(folder):
         if pulse.width_ns is not None:
             show(f"width_{label(pulse)}_ns", pulse.width_ns)
     print(f"wrong = {sum(is_wrong(pulse, THRESHOLD_FC) for pulse in pulses)}")
+
+    # HIT edges at 240 fC, 10 to 90 % of the supply
+    middle = nearest(pulses, 240)
+    time, hit = column(table, "time"), column(table, "v(hit)")
+    supply = float(np.median(column(table, "v(vdd)")))
+    show("hit_rise_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, True, middle.start))
+    show("hit_fall_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, False, middle.start))
 
     strong = nearest(pulses, 72)
     show("gain_mv_fc", strong.peak_mv / strong.charge_fc, 4)
@@ -180,6 +187,13 @@ def noise(folder):
 
     table = read_table(folder / "pulse.dat")
     pulses = analyse(table)
+    # HIT edges at 240 fC, 10 to 90 % of the supply
+    middle = nearest(pulses, 240)
+    time, hit = column(table, "time"), column(table, "v(hit)")
+    supply = float(np.median(column(table, "v(vdd)")))
+    show("hit_rise_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, True, middle.start))
+    show("hit_fall_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, False, middle.start))
+
     strong = nearest(pulses, 72)
     show("gain_mv_fc", strong.peak_mv / strong.charge_fc, 4)
     show("enc_fc", enc_fc(noise_rms * 1e3, strong.peak_mv, strong.charge_fc), 4)

@@ -25,6 +25,22 @@ def crossings(time, value, level, rising):
     return t0 + (t1 - t0) * (-v0) / (v1 - v0)
 
 
+def edge_ns(time, value, low, high, rising, after):
+    """10-90 style transition time in ns: from the first crossing of one level after a time to the next crossing of the other."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    first, second = (low, high) if rising else (high, low)
+    start = crossings(time, value, first, rising)
+    start = start[start >= after]
+    if not start.size:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {first:g} after {after:g} s")
+    end = crossings(time, value, second, rising)
+    end = end[end > start[0]]
+    if not end.size:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {second:g} after {start[0]:g} s")
+    return (end[0] - start[0]) * 1e9
+
+
 @dataclass
 class Pulse:
     start: float

@@ -7,7 +7,7 @@ from swathread import MeasureError
 from swathread.loop import main as loop_main, phase_margin
 from swathread.noise import enc_fc, jitter_s, rms
 from swathread.post import main as post_main
-from swathread.pulse import analyse, crossings, find_pulses, is_wrong
+from swathread.pulse import analyse, crossings, edge_ns, find_pulses, is_wrong
 from swathread.table import read_table
 from swathread.timing import min_step_ns, walk_ns
 
@@ -80,6 +80,19 @@ def test_missing_table_fails(tmp_path):
 
 
 # pulses and hits
+
+def test_edge_times_of_unequal_ramps():
+    time = np.linspace(0, 100e-9, 10001)
+    hit = np.interp(time, [0, 10e-9, 12e-9, 50e-9, 55e-9], [0, 0, 1.8, 1.8, 0])
+    assert edge_ns(time, hit, 0.18, 1.62, True, 0) == pytest.approx(1.6, abs=1e-3)
+    assert edge_ns(time, hit, 0.18, 1.62, False, 0) == pytest.approx(4.0, abs=1e-3)
+
+
+def test_edge_without_a_transition_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        edge_ns(time, 0 * time, 0.18, 1.62, True, 0)
+
 
 def test_pulse_charge_is_found():
     time = np.linspace(0, 100e-9, 100001)
