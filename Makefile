@@ -6,7 +6,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff threshold results venv
+.PHONY: sim test pytest signoff threshold results venv model
 
 venv: $(VENV)/ready
 
@@ -15,17 +15,17 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: venv layout
+sim: venv layout model
 	signoff sim signoff/swathread.toml channel --corner tt
 	python3 -m swathread.plot $(CHANNEL_RUN)/hit.dat build/channel_tt.png
 	@echo "plot: build/channel_tt.png"
 
 test: pytest signoff
 
-pytest: venv
+pytest: venv model
 	python3 -m pytest -q tests
 
-signoff: venv layout
+signoff: venv layout model
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -66,6 +66,14 @@ layout:
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/disc.gds -rd png=doc/disc_layout.png -r layout/png.py
+
+# verilog-a model for ngspice's osdi
+# generic target cpu, so the library does not depend on the build host
+model: build/swathread.osdi
+
+build/swathread.osdi: model/swathread.va
+	mkdir -p build
+	openvaf --target_cpu generic model/swathread.va -o $@
 
 ip/dac.spice: tools/dac_netlist.py
 	python3 $< $@
