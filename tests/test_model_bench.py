@@ -1,0 +1,129 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from swathread import MeasureError
+from swathread.model import PARAMETERS, deck_log, figures, netlist_kinds, run_deck, write_card
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def command(env, folder=None):
+    args = [sys.executable, "-m", "swathread.model"] + ([str(folder)] if folder else [])
+    return subprocess.run(args, cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def bench_env(tmp_path, **extra):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8 vref=0.9 iref=10u\n")
+    netlist.write_text("* The cells of bench model\n* csa\n* disc, extracted by Magic\n")
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_CORNER="tt")
+    env.update(extra)
+    return env
+
+
+def fake_ngspice(tmp_path, text, status):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{text}'\nexit {status}\n")
+    script.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def one_line_failure(result, words):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1
+    assert words in lines[0]
+
+
+def test_command_fails_outside_a_run_folder():
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    one_line_failure(command(env), "SIGNOFF_DIR is not set")
+
+
+def test_command_fails_without_the_header(tmp_path):
+    env = bench_env(tmp_path)
+    del env["SIGNOFF_HEADER"]
+    one_line_failure(command(env), "SIGNOFF_HEADER is not set")
+
+
+def test_command_fails_on_an_ngspice_error(tmp_path):
+    env = bench_env(tmp_path, PATH=fake_ngspice(tmp_path, "Error: no such vector v(din)", 0))
+    env["PDK_ROOT"] = str(tmp_path / "kit")
+    library = tmp_path / "kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    one_line_failure(command(env), "no such vector")
+
+
+def test_command_fails_on_a_non_zero_exit(tmp_path):
+    env = bench_env(tmp_path, PATH=fake_ngspice(tmp_path, "done", 1))
+    env["PDK_ROOT"] = str(tmp_path / "kit")
+    library = tmp_path / "kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    one_line_failure(command(env), "exited with status 1")
+
+
+def test_command_fails_without_the_kit_buffer(tmp_path):
+    env = bench_env(tmp_path, PATH=fake_ngspice(tmp_path, "done", 0), PDK_ROOT=str(tmp_path))
+    one_line_failure(command(env), "no such file")
+
+
+def test_missing_deck_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no log"):
+        deck_log(tmp_path, "csa", 0)
+
+
+@pytest.mark.parametrize("text", [
+    "Error: unknown subckt: xcsa in out reg reg vbn vbp vdd 0 csa\n",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-06\ntran simulation(s) aborted\n",
+    "Error on line 12 : vin vins 0 pwl\n",
+    "",
+])
+def test_log_with_an_error_fails(tmp_path, text):
+    (tmp_path / "csa.log").write_text(text)
+    with pytest.raises(MeasureError):
+        deck_log(tmp_path, "csa", 0)
+
+
+def test_clean_log_passes_and_gives_its_figures(tmp_path):
+    text = ("Warning: redefinition of .subckt csa, ignored\nNote: Simulation executed from .control section\n"
+            "cinn = 2.01878E-13\ncode = 10\n")
+    (tmp_path / "disc.log").write_text(text)
+    assert figures(deck_log(tmp_path, "disc", 0)) == {"cinn": 2.01878e-13, "code": 10.0}
+    with pytest.raises(MeasureError, match="status 1"):
+        deck_log(tmp_path, "disc", 1)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_real_ngspice_error_fails(tmp_path, monkeypatch):
+    env = bench_env(tmp_path)
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(key, env[key])
+    with pytest.raises(MeasureError, match="broken"):
+        run_deck(tmp_path, "broken", ["vdd vdd 0 1.8", "xbad vdd 0 missing_cell", ".op", ".end"])
+    assert (tmp_path / "broken.sp").read_text().startswith("* swathread model fit: broken\n")
+
+
+def test_model_card_names_generator_corner_and_netlists(tmp_path, monkeypatch):
+    env = bench_env(tmp_path)
+    for key in ("SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.setenv(key, env[key])
+    assert netlist_kinds(env["SIGNOFF_NETLIST"]) == "csa schematic, disc extracted"
+    write_card(tmp_path, {name: 1.5 for name in PARAMETERS})
+    comment, card = (tmp_path / "params.spice").read_text().splitlines()
+    assert comment.startswith("* generated by python3 -m swathread.model")
+    assert "corner tt" in comment
+    assert card.startswith(".model swathread_fit swathread_model (")
+    assert all(f" {name}=1.5" in card or f"({name}=1.5" in card for name in PARAMETERS)
