@@ -3,17 +3,20 @@ swathread channel: power-up, then 24, 72, 240 and 480 fC
 .include $ROOT/benches/fixture.inc
 .param vstart=0 tramp=1u
 
+* DIN settles through R_AC and the VMID filter with about 2.1 us in ss,
+* so the pulses wait 23 us after the supply ramp, about 11 time constants
+
 * pixel pulses, 0.2 ns edges and 0.6 ns top
 .param a24={24f/0.8n} a72={72f/0.8n} a240={240f/0.8n} a480={480f/0.8n}
 ipix pixsource 0 pwl(0 0
-+ 13u 0 13.0002u {a24} 13.0008u {a24} 13.001u 0
-+ 13.5u 0 13.5002u {a72} 13.5008u {a72} 13.501u 0
-+ 14u 0 14.0002u {a240} 14.0008u {a240} 14.001u 0
-+ 14.5u 0 14.5002u {a480} 14.5008u {a480} 14.501u 0)
++ 24u 0 24.0002u {a24} 24.0008u {a24} 24.001u 0
++ 24.5u 0 24.5002u {a72} 24.5008u {a72} 24.501u 0
++ 25u 0 25.0002u {a240} 25.0008u {a240} 25.001u 0
++ 25.5u 0 25.5002u {a480} 25.5008u {a480} 25.501u 0)
 
 .control
 save v(hit) v(vdd) i(vpix) v(xch.din) v(xch.vth) v(xch.reg) v(xch.out)
-tran 1n 15u 12.9u
+tran 1n 26u 23.9u
 let din = v(xch.din)
 let vth = v(xch.vth)
 let headroom = v(vdd) - v(xch.reg)
