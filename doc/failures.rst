@@ -78,3 +78,37 @@ With the extracted netlist the sense bench in ss_hot fires after 11.0 ns on
 pulse no longer fired at tt. The threshold scan was repeated with the
 extracted cell (``make threshold``) and chose code 10, which every row now
 uses.
+
+Channel bench pulses before DIN had settled
+-------------------------------------------
+
+The coupling resistor returns to VMID through the 200 kOhm VMID filter, so
+DIN settles after power-up with about 1.7 us at tt and 2.0 to 2.1 us in ss
+(fit of the acc block run in bench model), not the 1 us of the plan. The
+channel bench applied its first pulse 12 us after the supply ramp, when DIN
+minus VTH was still 1.1 mV above its settled value at tt and 3.5 to 4.4 mV
+in ss (schematic blocks, discriminator extracted). The threshold in those
+runs was therefore a few fC higher than settled. The channel bench and the
+transistor run of bench model now wait 23 us, about 11 time constants in ss.
+The benches that start from the operating point, including the threshold
+scan, were not affected.
+
+Coupling loss above its budget
+------------------------------
+
+The plan budgeted 10 % of loss from OUT to DIN. With the extracted
+discriminator on DIN the coupling is 0.80 to 0.83 (figure coupling of bench
+model over the four corners), because the discriminator's input and the
+wiring on DIN add about 0.2 to 0.35 pF against the 2 pF coupling capacitor.
+The gain at DIN is still about 1.0 mV/fC at 72 fC (bench channel), which is
+what the threshold and yield budgets use, so no change was made.
+
+Recovery measurement on a merged hit
+------------------------------------
+
+The recovery measurement printed the width of the first hit before the count
+of the second. With the planted fault that widens R_F, HIT was still high
+when the second pulse arrived, the first width had no falling edge, and the
+measurement stopped without printing the count, so the row was not measured
+rather than missed. The count is now printed first, and a pulse that lands
+while HIT is high counts as no hit.

@@ -42,14 +42,19 @@ CHANNEL = [
 MODEL = [
     ("Threshold at the committed code, against VMID", "model", "vth_code_mv", "mV", 2),
     ("Threshold DAC step", "model", "vth_step_mv", "mV", 3),
-    ("Discriminator trip point, DIN - VTH", "model", "vos_mv", "mV", 2),
-    ("Discriminator hysteresis", "model", "hyst_mv", "mV", 2),
+    ("Coupling from OUT to DIN", "model", "coupling", "", 3),
+    ("AC-coupling time constant at DIN", "model", "tau_ac_us", "us", 2),
+    ("Discriminator trip point, DIN - VTH, slow ramp", "model", "vos_static_mv", "mV", 2),
+    ("Discriminator hysteresis, slow ramp", "model", "hyst_static_mv", "mV", 2),
+    ("Discriminator delay, 100 mV step", "model", "delay_large_ns", "ns", 2),
+    ("Discriminator delay, 5 mV step", "model", "delay_small_ns", "ns", 2),
 ]
 PARAMETERS = [
-    ("gain_mv_fc", "mV/fC", 4), ("tau_r_ns", "ns", 3), ("tau_f_ns", "ns", 3), ("tau_ac_us", "us", 3),
-    ("tau_mid_us", "us", 3), ("vth_zero_mv", "mV", 2), ("vth_step_mv", "mV", 3), ("vos_mv", "mV", 2),
-    ("hyst_mv", "mV", 2), ("tau_d_ns", "ns", 3), ("v_soft_mv", "mV", 3), ("r_hit_ohm", "Ohm", 0),
-    ("r_in_ohm", "Ohm", 1), ("v_in_v", "V", 3), ("i_vdd_ua", "uA", 1),
+    ("gain_mv_fc", "mV/fC", 4), ("tau_r_ns", "ns", 3), ("tau_f_ns", "ns", 3), ("csa_fit_rms_pct", "%", 2),
+    ("tau_ac_us", "us", 3), ("tau_mid_us", "us", 3), ("vth_zero_mv", "mV", 2), ("vth_step_mv", "mV", 3),
+    ("vos_mv", "mV", 2), ("hyst_mv", "mV", 2), ("tau_d_ns", "ns", 3), ("v_soft_mv", "mV", 3),
+    ("r_hit_ohm", "Ohm", 0), ("r_in_ohm", "Ohm", 1), ("v_in_v", "V", 4), ("i_vdd_ua", "uA", 1),
+    ("r_iref_kohm", "kOhm", 1), ("r_vref_kohm", "kOhm", 1),
     ("width_transistor_ns", "ns", 2), ("width_model_ns", "ns", 2), ("width_err_pct", "%", 2),
 ]
 
