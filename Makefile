@@ -77,3 +77,32 @@ build/swathread.osdi: model/swathread.va
 
 ip/dac.spice: tools/dac_netlist.py
 	python3 $< $@
+
+# long records on the model, each writing its page in doc/
+# Both records come from one signoff run of benches/records.toml, which make runs once
+# for "make -k record-width record-rate". A missed row is still recorded, and the target
+# then fails with signoff's status.
+.PHONY: records-run record-width record-rate plots
+
+RECORDS := build/signoff/records
+RECORD_JOBS ?= 4
+
+records-run: venv layout model
+	signoff run benches/records.toml --only spec -j $(RECORD_JOBS); echo $$? > build/records.status
+
+record-width: records-run
+	@status=$$(cat build/records.status); if [ $$status -gt 1 ]; then exit $$status; fi; \
+	python3 -m swathread.records width-page benches/records.toml $(RECORDS) doc/record_width.rst && \
+	python3 -m swathread.curves width benches/records.toml $(RECORDS) doc/width_charge.png && \
+	python3 -m swathread.curves walk benches/records.toml $(RECORDS) doc/walk.png && exit $$status
+
+record-rate: records-run
+	@status=$$(cat build/records.status); if [ $$status -gt 1 ]; then exit $$status; fi; \
+	python3 -m swathread.records rate-page benches/records.toml $(RECORDS) doc/record_rate.rst && exit $$status
+
+# plots of the datasheet, each from the last run of the target that it shows
+plots: venv sim
+	python3 -m swathread.curves width benches/records.toml $(RECORDS) doc/width_charge.png
+	python3 -m swathread.curves walk benches/records.toml $(RECORDS) doc/walk.png
+	python3 -m swathread.curves scan benches/scan.toml build/signoff/scan doc/scan_threshold.png
+	cp build/channel_tt.png doc/channel_tt.png
