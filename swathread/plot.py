@@ -1,5 +1,6 @@
 """Plot of DIN and HIT from a channel run: python3 -m swathread.plot HIT_DAT PNG"""
 import sys
+from datetime import datetime, timezone
 from pathlib import Path
 
 import matplotlib
@@ -28,7 +29,9 @@ def main(argv):
     lower.set_ylabel("V")
     lower.set_xlabel("time (us)")
     lower.legend(loc="upper right", fontsize=8)
-    upper.set_title(f"24, 72, 240 and 480 fC at tt, discriminator {drawn}, other blocks schematic", fontsize=9)
+    made = datetime.fromtimestamp(Path(source).stat().st_mtime, timezone.utc)
+    upper.set_title(f"24, 72, 240 and 480 fC at tt, discriminator {drawn}, other blocks schematic\n"
+                    f"make sim, run of {made:%Y-%m-%d %H:%M} UTC", fontsize=9)
     figure.tight_layout()
     figure.savefig(target)
 
