@@ -187,13 +187,6 @@ def noise(folder):
 
     table = read_table(folder / "pulse.dat")
     pulses = analyse(table)
-    # HIT edges at 240 fC, 10 to 90 % of the supply
-    middle = nearest(pulses, 240)
-    time, hit = column(table, "time"), column(table, "v(hit)")
-    supply = float(np.median(column(table, "v(vdd)")))
-    show("hit_rise_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, True, middle.start))
-    show("hit_fall_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, False, middle.start))
-
     strong = nearest(pulses, 72)
     show("gain_mv_fc", strong.peak_mv / strong.charge_fc, 4)
     show("enc_fc", enc_fc(noise_rms * 1e3, strong.peak_mv, strong.charge_fc), 4)

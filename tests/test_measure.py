@@ -286,6 +286,19 @@ def test_recovery_prints_the_first_width_when_hit_falls(tmp_path, capsys):
     assert "width_first_ns = 17.000" in out
 
 
+def test_noise_command_with_one_72_fc_pulse(tmp_path, capsys):
+    frequency = np.logspace(3, 9, 601)
+    write_table(tmp_path / "noise.dat", ["frequency", "onoise_spectrum"], [frequency, 1e-8 + 0 * frequency])
+    table = channel_table([(13e-9, 23e-9)], [72], [10e-9], end=100e-9)
+    table["vth"] = 0.87 + 0 * table["time"]
+    names = list(table)
+    write_table(tmp_path / "pulse.dat", names, [table[name] for name in names])
+    post_main(["noise", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "gain_mv_fc = 1.0000" in out
+    assert "enc_fc" in out and "jitter_ps" in out
+
+
 # threshold code
 
 def test_code_is_the_highest_that_fires():
