@@ -6,7 +6,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff threshold results venv model
+.PHONY: sim test pytest signoff threshold results datasheet venv model
 
 venv: $(VENV)/ready
 
@@ -39,6 +39,10 @@ threshold: venv layout
 results: venv
 	python3 -m swathread.results build/signoff/swathread/report.json README.md "$(WHERE)"
 	python3 -m swathread.results build/signoff/disc/report.json README.md "$(WHERE)"
+
+# characteristics tables of the datasheet, from the last signoff run of the channel
+datasheet: venv
+	python3 -m swathread.datasheet build/signoff/swathread signoff/swathread.toml doc/datasheet.rst "$(WHERE)"
 
 # long runs outside CI, each writing its page in doc/
 # The page is written when signoff judged the rows (status 0 or 1), so a missed

@@ -100,6 +100,17 @@ def kind(spec, bench):
     return {"extracted": "schematic, disc extracted", "schematic": "schematic", "absent": "schematic"}[drawn]
 
 
+def bench_corners(entries, bench):
+    """The corners at which signoff runs a bench: those of the rows that read it."""
+    corners = set()
+    for entry in entries:
+        if entry["figure"].split(".")[0] == bench:
+            corners.update(entry.get("corners", CORNERS))
+    if not corners:
+        raise MeasureError(f"no row reads bench {bench}")
+    return corners
+
+
 def row_names(config):
     """Row text to row name and bounds, over a configuration and the file that it includes."""
     rows, pending = {}, [Path(config)]
@@ -171,8 +182,10 @@ def characteristics(folder, config, where=""):
 
     # further figures by corner
     body = []
+    entries = row_names(config).values()
     for label, bench, name, unit, digits in CHANNEL + MODEL:
-        values = [number(one(spec, bench, corner, name), digits) for corner in CORNERS]
+        ran = bench_corners(entries, bench)
+        values = [number(one(spec, bench, corner, name), digits) if corner in ran else "not run" for corner in CORNERS]
         body.append([label, *values, unit, kind(spec, bench)])
     gains = [one(spec, "channel", corner, "gain_mv_fc") for corner in CORNERS]
     steps = [one(spec, "model", corner, "vth_step_mv") for corner in CORNERS]

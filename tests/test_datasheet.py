@@ -1,7 +1,7 @@
 import pytest
 
 from swathread import MeasureError
-from swathread.datasheet import one, printed, spec_table, typical_of
+from swathread.datasheet import bench_corners, one, printed, spec_table, typical_of
 
 VALUES = """row,where,value,unit,netlist
 walk,tt,1.5,ns,schematic
@@ -87,3 +87,12 @@ def test_results_table_gets_a_typical_column(tmp_path, values):
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
         "| Walk | at most 4 | 2.1 | ns | ss_hot | 1.5 | 2.1 | met |\n")
     assert spec_table(tmp_path, config) == [["Walk", "at most 4", "1.5", "2.1", "ss_hot", "ns", "met"]]
+
+
+def test_bench_runs_at_the_corners_of_its_rows():
+    entries = [{"figure": "power.p_mw", "corners": ["tt"]}, {"figure": "channel.wrong", "corners": ["tt"]},
+               {"figure": "channel.wrong"}]
+    assert bench_corners(entries, "power") == {"tt"}
+    assert bench_corners(entries, "channel") == {"tt", "ss_hot", "ss_cold", "ff_cold"}
+    with pytest.raises(MeasureError):
+        bench_corners(entries, "model")
