@@ -112,3 +112,55 @@ when the second pulse arrived, the first width had no falling edge, and the
 measurement stopped without printing the count, so the row was not measured
 rather than missed. The count is now printed first, and a pulse that lands
 while HIT is high counts as no hit.
+
+Sensitivity, second and third attempts
+--------------------------------------
+
+Both attempts changed the discriminator's schematic in a copy of the project
+and ran ``signoff sim signoff/swathread.toml sense --corner ss_hot`` there
+with the schematic in place of the drawn cell (2026-12-22 about 19:35 UTC).
+The unchanged schematic gives 0 hits on 4 mV held for 1 ns, and fires after
+7.76 ns on 4 mV held for 100 ns. Node voltages of that run show why. After
+idling 48 mV the other way the whole tail current flows in one side of the
+pair, and the pair outputs sit 0.32 V apart. On 4 mV of overdrive they cross
+only after 3.1 ns, the common-source stage falls after 6.1 ns, and HIT rises
+after 7.8 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - 1 ns hits
+     - 100 ns delay (ns)
+     - Idle current (uA)
+   * - 2
+     - input pair four times smaller (16 um)
+     - 0
+     - 6.30
+     - 78
+   * - 2
+     - tail current doubled (12 units)
+     - 0
+     - 5.29
+     - 152
+   * - 3
+     - both, with the load resistors halved
+     - 0
+     - 4.89
+     - 151
+   * - 3
+     - as above, with the common-source stage and its replica twice as wide
+     - 0
+     - 4.15
+     - 175
+
+None of these was kept. The overdrive of 4 mV for 1 ns moves about
+gm x 4 mV x 1 ns = 3.6 fC onto each pair output (gm about 0.9 mS, about
+0.1 pF), which is about 36 mV, while the outputs must first come back from
+0.32 V apart. A linear preamplifier whose outputs saturate at idle can't meet
+the row by sizing. It needs an architecture change, such as a preamplifier
+whose differential swing is clamped to a few tens of millivolts followed by
+more gain, or a regenerative stage, and that change needs its own design
+review and a new layout. The row stays on the pending list with these three
+attempts.
