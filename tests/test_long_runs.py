@@ -12,6 +12,7 @@ from swathread import MeasureError
 from swathread.crossings import main as crossings_main
 from swathread.post import SCAN_FC, least_firing, main as post_main
 from swathread.scan import committed_code, main as scan_main, spread
+from rst import list_rows
 
 STAMP = datetime(2025, 3, 4, 5, 6, tzinfo=timezone.utc).timestamp()
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -175,19 +176,6 @@ def run_folder(root, name, config, table_rows, values, report=None):
 def crossing_folder(tmp_path, values=VALUES, report=None):
     rows = [("Phase margin", "missed on the schematic"), (r"Step \| at DIN", "missed")]
     return run_folder(tmp_path, "crossings", CONFIG, rows, values, report)
-
-
-def list_rows(text):
-    rows, current = [], None
-    for line in text.splitlines():
-        if line.startswith("   * -"):
-            current = [line[7:]]
-            rows.append(current)
-        elif line.startswith("     -") and current is not None:
-            current.append(line[7:])
-        else:
-            current = None
-    return rows
 
 
 def test_crossings_page_lists_every_case(tmp_path):

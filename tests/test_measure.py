@@ -17,6 +17,13 @@ def write_table(path, names, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
+def run_post(folder, bench, table, capsys, name="hit.dat"):
+    names = list(table)
+    write_table(folder / name, names, [table[column] for column in names])
+    post_main([bench, str(folder)])
+    return capsys.readouterr().out
+
+
 def trapezoid_current(time, start, charge_fc, edge=0.2e-9, top=0.6e-9):
     peak = charge_fc * 1e-15 / (edge + top)
     points_t = [start, start + edge, start + edge + top, start + 2 * edge + top]
@@ -257,10 +264,7 @@ def test_post_command_counts_wrong_pulses(tmp_path, capsys):
     hits = [(113e-9, 130e-9), (213e-9, 235e-9), (313e-9, 345e-9)]
     table = channel_table(hits, charges, starts)
     table["headroom"] = 0.5 - 0.1 * np.exp(-((table["time"] - 315e-9) / 5e-9) ** 2)
-    names = list(table)
-    write_table(tmp_path / "hit.dat", names, [table[name] for name in names])
-    post_main(["channel", str(tmp_path)])
-    out = capsys.readouterr().out
+    out = run_post(tmp_path, "channel", table, capsys)
     assert "wrong = 0" in out
     assert "gain_mv_fc = 1.0000" in out
     assert "headroom_min_mv = 400.0" in out
@@ -268,20 +272,14 @@ def test_post_command_counts_wrong_pulses(tmp_path, capsys):
 
 def test_recovery_counts_a_second_pulse_lost_under_a_long_first_hit(tmp_path, capsys):
     table = channel_table([(13e-9, 90e-9)], [480, 72], [10e-9, 40e-9], end=200e-9)
-    names = list(table)
-    write_table(tmp_path / "hit.dat", names, [table[name] for name in names])
-    post_main(["recovery", str(tmp_path)])
-    out = capsys.readouterr().out
+    out = run_post(tmp_path, "recovery", table, capsys)
     assert "hits_second = 0" in out
     assert "width_first_ns" not in out
 
 
 def test_recovery_prints_the_first_width_when_hit_falls(tmp_path, capsys):
     table = channel_table([(13e-9, 30e-9), (43e-9, 50e-9)], [480, 72], [10e-9, 40e-9], end=200e-9)
-    names = list(table)
-    write_table(tmp_path / "hit.dat", names, [table[name] for name in names])
-    post_main(["recovery", str(tmp_path)])
-    out = capsys.readouterr().out
+    out = run_post(tmp_path, "recovery", table, capsys)
     assert "hits_second = 1" in out
     assert "width_first_ns = 17.000" in out
 

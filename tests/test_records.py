@@ -14,6 +14,7 @@ from swathread.curves import main as curves_main, scan_share
 from swathread.post import SCAN_FC
 from swathread.records import (baselines, change_pct, error_pct, main as records_main, rate_record, read_card,
                                smallest_step, walk, width_record)
+from rst import list_rows
 
 CONFIG = Path(__file__).resolve().parent.parent / "benches" / "records.toml"
 STAMP = datetime(2025, 3, 4, 5, 6, tzinfo=timezone.utc).timestamp()
@@ -336,19 +337,6 @@ def records_folder(root, drop=(), report=None):
         (folder / "netlists" / f"{cell}.spice").write_text("*\n")
     os.utime(folder / "report.json", (STAMP, STAMP))
     return folder
-
-
-def list_rows(text):
-    rows, current = [], None
-    for line in text.splitlines():
-        if line.startswith("   * -"):
-            current = [line[7:]]
-            rows.append(current)
-        elif line.startswith("     -") and current is not None:
-            current.append(line[7:])
-        else:
-            current = None
-    return rows
 
 
 def test_width_page_gives_model_and_transistors(tmp_path):
