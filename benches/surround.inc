@@ -1,9 +1,6 @@
 * bench sources and load around the channel, for the transistor and model fixtures
-.include $ROOT/benches/threshold.inc
+.include $ROOT/benches/code.inc
 .param vstart={vdd} tramp=1n csrc=3.3p
-.param th0={code-2*floor(code/2)} th1={floor(code/2)-2*floor(code/4)}
-.param th2={floor(code/4)-2*floor(code/8)} th3={floor(code/8)-2*floor(code/16)}
-.param th4={floor(code/16)-2*floor(code/32)}
 
 * supply through its source impedance
 vsupply supply 0 pwl(0 {vstart} {tramp} {vdd})

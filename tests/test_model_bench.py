@@ -57,21 +57,22 @@ def test_command_fails_without_the_header(tmp_path):
     one_line_failure(command(env), "SIGNOFF_HEADER is not set")
 
 
-def test_command_fails_on_an_ngspice_error(tmp_path):
-    env = bench_env(tmp_path, PATH=fake_ngspice(tmp_path, "Error: no such vector v(din)", 0))
+def with_kit_buffer(tmp_path, env):
     env["PDK_ROOT"] = str(tmp_path / "kit")
     library = tmp_path / "kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     library.parent.mkdir(parents=True)
     library.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+
+
+def test_command_fails_on_an_ngspice_error(tmp_path):
+    env = bench_env(tmp_path, PATH=fake_ngspice(tmp_path, "Error: no such vector v(din)", 0))
+    with_kit_buffer(tmp_path, env)
     one_line_failure(command(env), "no such vector")
 
 
 def test_command_fails_on_a_non_zero_exit(tmp_path):
     env = bench_env(tmp_path, PATH=fake_ngspice(tmp_path, "done", 1))
-    env["PDK_ROOT"] = str(tmp_path / "kit")
-    library = tmp_path / "kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    library.parent.mkdir(parents=True)
-    library.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    with_kit_buffer(tmp_path, env)
     one_line_failure(command(env), "exited with status 1")
 
 

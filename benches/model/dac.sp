@@ -1,10 +1,7 @@
 * threshold dac against the coupling stage's VMID, code 0 until 5 us, then the
 * committed code, both loaded by the discriminator as in the channel
 
-.include $ROOT/benches/threshold.inc
-.param th0={code-2*floor(code/2)} th1={floor(code/2)-2*floor(code/4)}
-.param th2={floor(code/4)-2*floor(code/8)} th3={floor(code/8)-2*floor(code/16)}
-.param th4={floor(code/16)-2*floor(code/32)}
+.include $ROOT/benches/code.inc
 .csparam committed={code}
 
 * supply and reference through their bench impedances
