@@ -4,8 +4,9 @@ swathread threshold dac with the ac coupling
 .include $ROOT/benches/threshold.inc
 .csparam committed={code}
 
-* code period, the control block assumes 4 us
-.param tcode=4u
+* code period, about 12 time constants of the VTH filter
+* the control block assumes 12 us, 600 points a code
+.param tcode=12u
 
 * supply and references
 vvdd vdd 0 {vdd}
@@ -39,13 +40,13 @@ rc4 c4 th4 10k
 
 .control
 save v(vth) v(din) i(vvref)
-tran 20n 128u
+tran 20n 384u
 linearize v(vth) v(din) i(vvref)
 
-* sample each code 0.1 us before the next edge, 200 points per code
+* sample each code 0.1 us before the next edge
 let dv = v(vth) - v(din)
 let code = vector(32)
-let at = (code + 1) * 200 - 5
+let at = (code + 1) * 600 - 5
 let vk = vector(32)
 let k = 0
 while k < 32

@@ -1,18 +1,33 @@
 disc sensitivity, 4 mV of overdrive for 1 ns and for 100 ns after idling 48 mV above
 
 .include $ROOT/ip/disc.spice
+.include $ROOT/ip/dac.spice
+.include $ROOT/benches/code.inc
 
 vdd vdd 0 {vdd}
 
-* threshold source with the dac impedance
-vth vths 0 0.87
-rth vths inp 50k
-cth inp 0 5p
+* threshold from the dac at the committed code, with its pins as in the channel
+vvref vrefsource 0 {vref}
+rvref vrefsource vref 1k
+vcode0 code0 0 {th0*vdd}
+vcode1 code1 0 {th1*vdd}
+vcode2 code2 0 {th2*vdd}
+vcode3 code3 0 {th3*vdd}
+vcode4 code4 0 {th4*vdd}
+rcode0 code0 th0 10k
+rcode1 code1 th1 10k
+rcode2 code2 th2 10k
+rcode3 code3 th3 10k
+rcode4 code4 th4 10k
+xdac vref th0 th1 th2 th3 th4 inp vdd 0 dac
 
+* INN levels are taken against the settled threshold, which the first
+* operating point measures, so each corner and sample gets its own
 * The pulse source is 50 Ohm into the 2 pF pin, because 10 kOhm would
 * stretch the 0.2 ns edges to 20 ns and the 1 ns case would never arrive.
-vin vins 0 pwl(0 0.918 2u 0.918 2.0002u 0.866 2.0012u 0.866 2.0014u 0.918
-+ 3u 0.918 3.0002u 0.866 3.1002u 0.866 3.1004u 0.918 4u 0.918)
+.param level=0.87 idle={level+0.048} over={level-0.004}
+vin vins 0 pwl(0 {idle} 2u {idle} 2.0002u {over} 2.0012u {over} 2.0014u {idle}
++ 3u {idle} 3.0002u {over} 3.1002u {over} 3.1004u {idle} 4u {idle})
 rin vins inn 50
 cin inn 0 2p
 
@@ -23,15 +38,20 @@ xdut inp inn hit ibd vdd 0 disc
 chit hit 0 2p
 xbuf hit 0 0 vdd vdd nc sky130_fd_sc_hd__buf_1
 
-.save v(vdd) v(inp) v(inn) v(hit) i(vdd)
-.tran 0.01n 4u 0 0.05n
-
 .control
-run
+op
+let settled = v(inp)
+alterparam level = $&settled
+reset
+save v(vdd) v(inp) v(inn) v(hit) i(vdd)
+tran 0.01n 4u 0 0.05n
+
 let half = v(vdd)[0]/2
 let lo = v(vdd)[0]/10
 let top = v(vdd)[0]*0.9
 meas tran idle_a avg i(vdd) from=1.5u to=1.99u
+meas tran inp_idle avg v(inp) from=1.5u to=1.99u
+meas tran inn_idle avg v(inn) from=1.5u to=1.99u
 
 * rising edges of HIT in the 1 ns case
 let above = v(hit) gt half
@@ -56,11 +76,13 @@ let rise = 1e9*t_rise
 let fall = 1e9*t_fall
 let peak = hit_peak
 let idle = -1e6*idle_a
+let idle_mv = 1000*(inn_idle - inp_idle)
 let kpa = inp_hi - inp_0
 let kpb = inp_0 - inp_lo
 let kick_inp = 1000*(kpa + kpb + abs(kpa - kpb))/2
 echo "hits = $&hits"
 echo "hit_peak_v = $&peak"
+echo "idle_overdrive_mv = $&idle_mv"
 echo "delay_ns = $&delay"
 echo "rise_ns = $&rise"
 echo "fall_ns = $&fall"

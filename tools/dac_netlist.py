@@ -50,9 +50,11 @@ for b in range(5):
     if b < 4:
         out.append("")
 out.append("")
-out.append("* output filter, 5 pF against discriminator kickback")
+out.append("* output filter, 20 pF in four units against discriminator kickback")
+out.append("* 45 kOhm and 20 pF give about 1 us, the time constant of the ac coupling")
 out.append("xrf sel VTH VSS sky130_fd_pr__res_high_po w=0.35 l=49")
-out.append("xcf VTH VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
+for unit in range(4):
+    out.append(f"xcf{unit} VTH VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
 out.append("")
 out.append("* wire and well loads, estimates")
 n = 0

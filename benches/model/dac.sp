@@ -39,7 +39,7 @@ rcode4 code4 th4 10k
 
 .control
 save v(vth) v(din) v(xacc.vmid) v(vref) i(vvref) i(vsupply)
-tran 5n 10u 0 20n
+tran 5n 20u 0 20n
 let level = v(vth) - v(xacc.vmid)
 let iref = -i(vvref)
 let isupply = -i(vsupply)
