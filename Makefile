@@ -6,7 +6,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff threshold results datasheet venv model
+.PHONY: sim test pytest signoff threshold threshold-code results datasheet venv model
 
 venv: $(VENV)/ready
 
@@ -15,17 +15,22 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-sim: venv layout model
+# a threshold code other than an integer from 0 to 31 stops here, before the benches start
+threshold-code: venv
+	python3 -m swathread.code benches/threshold.inc
+
+sim: venv threshold-code layout model
 	signoff sim signoff/swathread.toml channel --corner tt
 	python3 -m swathread.plot $(CHANNEL_RUN)/hit.dat build/channel_tt.png
 	@echo "plot: build/channel_tt.png"
 
 test: pytest signoff
 
+# one BLAS thread, since the fits can take minutes or hang on a loaded machine with more
 pytest: venv model
-	python3 -m pytest -q tests
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests
 
-signoff: venv layout model
+signoff: venv threshold-code layout model
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -49,24 +54,40 @@ datasheet: venv
 # case is still recorded, and the target then fails with signoff's status.
 .PHONY: crossings scan
 
-crossings: venv layout
+crossings: venv threshold-code layout
 	signoff run benches/crossings.toml --only spec -j 4; status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	python3 -m swathread.crossings benches/crossings.toml build/signoff/crossings doc/crossings.rst && exit $$status
 
-scan: venv layout
+scan: venv threshold-code layout
 	signoff run benches/scan.toml --only spec -j 4; status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	python3 -m swathread.scan benches/scan.toml build/signoff/scan benches/threshold.inc doc/scan.rst && exit $$status
 
-# disc layout, run inside build/gds so that the generated device cells stay there
+# disc layout
+# Magic runs in a fresh folder under build/gds, so that the generated device cells stay
+# out of the tree, and the last good disc.gds is replaced only by a non-empty one.
 .PHONY: layout layout-png
 
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	rm -f build/gds/disc.gds
-	mkdir -p build/gds
-	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/disc.tcl > magic.log 2>&1
-	test -s build/gds/disc.gds
+	@if [ -z "$(PDK_ROOT)" ]; then \
+		echo "layout: PDK_ROOT is not set. It must name the folder that holds the sky130A kit." >&2; exit 1; fi
+	@if [ ! -f "$(MAGICRC)" ]; then \
+		echo "layout: no $(MAGICRC). The sky130A kit with its Magic files must be installed under PDK_ROOT." >&2; exit 1; fi
+	@mkdir -p build/gds
+	@work=$$(mktemp -d build/gds/magic.XXXXXX) || exit 1; \
+	echo "magic -dnull -noconsole -rcfile $(MAGICRC) layout/disc.tcl (in $$work)"; \
+	(cd $$work && magic -dnull -noconsole -rcfile "$(MAGICRC)" "$(CURDIR)/layout/disc.tcl" > magic.log 2>&1 < /dev/null); \
+	status=$$?; \
+	cp $$work/magic.log build/gds/magic.log; \
+	if [ $$status -ne 0 ] || [ ! -s $$work/disc.gds ]; then \
+		echo "layout: Magic exited with status $$status and wrote no disc.gds. The end of build/gds/magic.log:" >&2; \
+		tail -n 15 build/gds/magic.log >&2; \
+		rm -rf $$work; exit 1; \
+	fi; \
+	mv $$work/disc.gds build/gds/disc.gds && rm -rf $$work && echo "wrote build/gds/disc.gds"
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/disc.gds -rd png=doc/disc_layout.png -r layout/png.py
@@ -91,7 +112,7 @@ ip/dac.spice: tools/dac_netlist.py
 RECORDS := build/signoff/records
 RECORD_JOBS ?= 4
 
-records-run: venv layout model
+records-run: venv threshold-code layout model
 	signoff run benches/records.toml --only spec -j $(RECORD_JOBS); echo $$? > build/records.status
 
 record-width: records-run
@@ -105,8 +126,10 @@ record-rate: records-run
 	python3 -m swathread.records rate-page benches/records.toml $(RECORDS) doc/record_rate.rst && exit $$status
 
 # plots of the datasheet, each from the last run of the target that it shows
-plots: venv sim
+# The channel runs last, so that a missing record stops the target before minutes of simulation.
+plots: venv
 	python3 -m swathread.curves width benches/records.toml $(RECORDS) doc/width_charge.png
 	python3 -m swathread.curves walk benches/records.toml $(RECORDS) doc/walk.png
 	python3 -m swathread.curves scan benches/scan.toml build/signoff/scan doc/scan_threshold.png
+	$(MAKE) sim
 	cp build/channel_tt.png doc/channel_tt.png

@@ -17,9 +17,8 @@ def passives(corner):
     return res if res == cap else f"res {res}, cap {cap}"
 
 
-def verdict(row, value):
-    word = "met" if row.met(value) else "missed"
-    return word + " (stretch)" * row.stretch
+def verdict(row, case):
+    return case.status + " (stretch)" * row.stretch
 
 
 def worst(row, found):
@@ -49,7 +48,7 @@ def summary(run):
                 continue
             case = worst(row, found)
             text = figure(case.value) + (f" ({case.condition})" if len(found) > 1 else "")
-            cells.append(text if row.met(case.value) else f"missed: {text}")
+            cells.append(f"missed: {text}" if case.status == "missed" else text)
         lines.append([f"{row.name} ({row.unit})" if row.unit else row.name, *cells])
     return lines
 
@@ -64,8 +63,8 @@ def cases(run):
         order = {name: number for number, name in enumerate(row.corners)}
         for case in sorted(row.cases, key=lambda case: order[case.corner]):
             lines.append([row.name, case.corner, case.condition, figure(case.value), row.unit,
-                          verdict(row, case.value), case.netlist])
-            if not row.met(case.value) and not row.stretch:
+                          verdict(row, case), case.netlist])
+            if case.status == "missed" and not row.stretch:
                 where = " ".join(filter(None, [case.corner, case.condition]))
                 missed.append(f"{row.name} at {where}: {figure(case.value)} {row.unit}".rstrip())
     return lines, missed, unmeasured

@@ -22,6 +22,7 @@ from swathread.specrun import load
 from swathread.table import read_table
 
 SIZE, DPI = (6, 3.6), 100
+MAKERS = {"width": "make record-width record-rate", "walk": "make record-width record-rate", "scan": "make scan"}
 THRESHOLD = "benches/threshold.inc"
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 
@@ -120,6 +121,9 @@ def main(argv):
     if len(argv) != 4 or argv[0] not in ("width", "walk", "scan"):
         raise MeasureError("usage: python3 -m swathread.curves width|walk|scan CONFIG RUN_FOLDER PNG")
     kind, config, folder, target = argv
+    report = Path(folder) / "report.json"
+    if not report.is_file():
+        raise MeasureError(f"{report}: no such report, so {MAKERS[kind]} must run first")
     run = load(config, folder)
     if kind == "width":
         record_plot(run, folder, "width_ns", "HIT width (ns)", target)

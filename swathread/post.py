@@ -9,11 +9,14 @@ import numpy as np
 from swathread import MeasureError
 from swathread.cli import guarded, run_folder
 from swathread.noise import enc_fc, jitter_s, rms
-from swathread.pulse import analyse, edge_ns, is_wrong
+from swathread.pulse import analyse, edge_ns, is_wrong, kick_mv, switching_ns
 from swathread.table import column, read_table
 from swathread.timing import min_step_ns, walk_ns
 
 THRESHOLD_FC = 48.0
+
+# nominal discriminator hysteresis, where DIN is taken to have released it
+HYSTERESIS = 5e-3
 
 
 def show(name, value, digits=3):
@@ -52,10 +55,18 @@ def channel(folder):
     show("hit_rise_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, True, middle.start))
     show("hit_fall_ns", edge_ns(time, hit, 0.1 * supply, 0.9 * supply, False, middle.start))
 
+    # discriminator timing and threshold kick at the smallest and largest hits
+    din, vth = column(table, "din"), column(table, "vth")
+    for charge in (72, 480):
+        pulse = nearest(pulses, charge)
+        delay, release = switching_ns(time, din, vth, hit, 0.5 * supply, HYSTERESIS, pulse.window)
+        show(f"disc_delay_{charge}_ns", delay)
+        show(f"release_{charge}_ns", release)
+        show(f"vth_kick_{charge}_mv", kick_mv(time, vth, pulse.window), 2)
+
     strong = nearest(pulses, 72)
     show("gain_mv_fc", strong.peak_mv / strong.charge_fc, 4)
     largest = nearest(pulses, 480)
-    time = column(table, "time")
     headroom = column(table, "headroom")
     inside = (time >= largest.window[0]) & (time < largest.window[1])
     show("headroom_min_mv", 1e3 * headroom[inside].min(), 1)

@@ -41,6 +41,44 @@ def edge_ns(time, value, low, high, rising, after):
     return (end[0] - start[0]) * 1e9
 
 
+def crossing_after(time, value, level, rising, after, before, what="waveform"):
+    """First crossing of a level in one direction between two times, in s."""
+    found = crossings(time, value, level, rising)
+    found = found[(found >= after) & (found < before)]
+    if not found.size:
+        raise MeasureError(f"{what} does not {'rise' if rising else 'fall'} through {level:g} "
+                           f"between {after:g} s and {before:g} s")
+    return float(found[0])
+
+
+def switching_ns(time, din, vth, hit, half, hysteresis, window):
+    """Discriminator delay and release lag of one pulse, in ns.
+
+    The delay runs from DIN falling through VTH to the first rise of HIT through
+    half the supply. The release lag runs from DIN rising back past VTH plus the
+    hysteresis to the fall of HIT that follows, and is negative where HIT falls first.
+    """
+    start, end = window
+    overdrive = np.asarray(din, dtype=float) - np.asarray(vth, dtype=float)
+    trip = crossing_after(time, overdrive, 0.0, False, start, end, "DIN - VTH")
+    rise = crossing_after(time, hit, half, True, start, end, "HIT")
+    back = crossing_after(time, overdrive, hysteresis, True, trip, end, "DIN - VTH")
+    fall = crossing_after(time, hit, half, False, rise, end, "HIT")
+    return (rise - trip) * 1e9, (fall - back) * 1e9
+
+
+def kick_mv(time, value, window):
+    """Largest excursion over a window, either sign, against the value at its start, in mV."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    start, end = window
+    inside = (time >= start) & (time < end)
+    if time.size != value.size or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples between {start:g} s and {end:g} s")
+    excursion = value[inside] - np.interp(start, time, value)
+    return float(excursion[np.argmax(np.abs(excursion))]) * 1e3
+
+
 @dataclass
 class Pulse:
     start: float

@@ -383,8 +383,7 @@ def row_table(run, bench):
             elif not found:
                 cells.append("not measured")
             else:
-                met = "met" if row.met(found[0].value) else "missed"
-                cells.append(f"{figure(found[0].value)} ({met})" if row.low is not None or row.high is not None
+                cells.append(f"{figure(found[0].value)} ({found[0].status})" if row.low is not None or row.high is not None
                              else figure(found[0].value))
         lines.append([row.name + " (stretch)" * row.stretch, row.about, row.limits, row.unit, *cells])
     return list_table(["Row", "Description", "Limit", "Unit", *corners], lines)
@@ -401,7 +400,7 @@ def missed_words(run, bench):
         absent = [corner for corner in row.corners if corner not in {case.corner for case in row.cases}]
         if absent:
             text += [f"Row {row.name} has no figure at {', '.join(absent)}.", ""]
-        missed = [case for case in row.cases if not row.met(case.value)]
+        missed = [case for case in row.cases if case.status == "missed"]
         if missed:
             where = ", ".join(f"{case.corner} ({figure(case.value)} {row.unit})" for case in missed)
             kind = "stretch row" if row.stretch else "row"

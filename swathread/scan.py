@@ -5,14 +5,14 @@
 INCLUDE is the committed threshold code, which must be the file that the run read.
 """
 import hashlib
-import re
 import statistics
 import sys
 from pathlib import Path
 
 from swathread import MeasureError
 from swathread.cli import guarded
-from swathread.specrun import figure, list_table, load, run_words
+from swathread.code import read_code
+from swathread.specrun import commit_words, figure, list_table, load, run_words, source_commit
 
 TITLE = "Threshold scan"
 NOMINAL, SAMPLED, PEAK, GAIN = "threshold", "threshold_mismatch", "threshold_peak", "gain"
@@ -20,18 +20,13 @@ NOMINAL, SAMPLED, PEAK, GAIN = "threshold", "threshold_mismatch", "threshold_pea
 
 def committed_code(include, inputs):
     include = Path(include)
-    if not include.is_file():
-        raise MeasureError(f"{include}: no such file")
-    text = include.read_text()
-    found = re.findall(r"(?m)^\.param\s+code\s*=\s*(\d+)\s*$", text)
-    if len(found) != 1:
-        raise MeasureError(f"{include}: no single '.param code=N' line")
+    code = read_code(include)
     ran = inputs.get(include.as_posix())
     if ran is None:
         raise MeasureError(f"the report does not list {include} among its inputs")
     if ran != hashlib.sha256(include.read_bytes()).hexdigest():
         raise MeasureError(f"{include} has changed since the run")
-    return int(found[0])
+    return code
 
 
 def spread(values):
@@ -54,7 +49,7 @@ def nominal(run, row, corner):
     return figure(values[0]) if values else "none"
 
 
-def page(run, code):
+def page(run, code, commit):
     threshold, sampled = row_named(run, NOMINAL), row_named(run, SAMPLED)
     peak, gain = row_named(run, PEAK), row_named(run, GAIN)
     text = [TITLE, "=" * len(TITLE), "",
@@ -63,7 +58,7 @@ def page(run, code):
             "from the operating point for each charge from 30 to 72 fC in 2 fC steps, so every threshold",
             "below is quantised to 2 fC. The peak at DIN is that of the least charge that fires, and",
             "the gain is the peak at DIN per fC at 72 fC.", "",
-            run_words(run, "scan"), "",
+            run_words(run, "scan"), "", commit_words(*commit), "",
             "Nominal runs", "------------", ""]
 
     netlists = {case.corner: case.netlist for case in threshold.cases}
@@ -74,7 +69,7 @@ def page(run, code):
     for row in (threshold, peak, gain):
         if not row.cases:
             text += [f"Row {row.name} was not measured: {row.fault}", ""]
-        missed = [case for case in row.cases if not row.met(case.value)]
+        missed = [case for case in row.cases if case.status == "missed"]
         if missed and not row.stretch:
             where = ", ".join(f"{case.corner} ({figure(case.value)} {row.unit})" for case in missed)
             text += [f"Row {row.name} ({row.limits} {row.unit}) is missed at {where}.", ""]
@@ -105,7 +100,7 @@ def main(argv):
         raise MeasureError("usage: python3 -m swathread.scan CONFIG RUN_FOLDER INCLUDE PAGE")
     config, folder, include, target = argv
     run = load(config, folder)
-    text = page(run, committed_code(include, run.inputs))
+    text = page(run, committed_code(include, run.inputs), source_commit(run.inputs))
     Path(target).write_text(text)
     print(f"wrote {target}")
 

@@ -1,8 +1,10 @@
 """A signoff spec run as its report leaves it, checked against the configuration that made it."""
 import csv
+import hashlib
 import json
 import math
 import re
+import subprocess
 import textwrap
 import tomllib
 from dataclasses import dataclass, field
@@ -19,12 +21,24 @@ NETLISTS = ("schematic", "configured", "layout")
 DRAWN_WORDS = {"extracted": "disc extracted", "schematic": "schematic", "absent": "schematic"}
 
 
+# a row's result as signoff words it: worst value, limits, where, and the spread of several values
+RESULT = re.compile(r"^(?P<value>\S+)(?: [^(]*)? \((?P<limits>[^()]*)\) at (?P<where>.+?)"
+                    r"(?:; (?P<count>\d+) values from \S+ to \S+?(?:, (?P<outside>\d+) outside)?)?$")
+STRETCH_NOTE = re.compile(r"^stretch row ([\w.+-]+), ([^:]*): (.*)$")
+WORDS = ("met", "missed", "measured", "not measured")
+
+
 @dataclass
 class Case:
     corner: str
     condition: str
     value: float
     netlist: str
+    status: str = ""
+
+    @property
+    def where(self):
+        return f"{self.corner} {self.condition}".strip()
 
 
 @dataclass
@@ -39,10 +53,8 @@ class Row:
     samples: int
     stretch: bool
     fault: str = ""
+    status: str = ""
     cases: list = field(default_factory=list)
-
-    def met(self, value):
-        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
 
     @property
     def limits(self):
@@ -93,12 +105,15 @@ def read_table(path, rows):
     body = lines[2:]
     if len(body) != len(rows):
         raise MeasureError(f"{path}: {len(body)} rows, the configuration has {len(rows)}")
+    statuses = {}
     for row, line in zip(rows, body):
         cells = table_cells(line)
         if len(cells) != len(TABLE_HEADER):
             raise MeasureError(f"{path}: {len(cells)} columns in: {line}")
         if cells[0] != row.about:
             raise MeasureError(f"{path}: row {cells[0]!r} where the configuration has {row.about!r}")
+        statuses[row.name] = cells[-1]
+    return statuses
 
 
 def read_values(path, rows, corners):
@@ -129,16 +144,77 @@ def read_values(path, rows, corners):
             by_name[name].cases.append(Case(corner, condition, value, netlist))
 
 
-def faults(report, rows):
+def row_word(row, table_status):
+    """The row's status in the results table, without the netlist and stretch remarks."""
+    word = table_status.removesuffix(" (stretch)").removesuffix(" on the schematic")
+    if word not in WORDS or table_status.endswith(" (stretch)") != row.stretch:
+        raise MeasureError(f"row {row.name}: status {table_status!r} in the results table is not signoff's")
+    return word
+
+
+def judge(report, rows, statuses):
+    """Each row's and each case's status, as the run's report gives them.
+
+    signoff judges a row and names its worst case with the count of cases
+    outside the limits, so a case's status is known where the row is met, where
+    every case is missed, or where the worst case alone is.
+    """
     spec = report["checks"]["spec"]
-    texts = {item.get("name"): item.get("text", "") for item in spec.get("items", [])}
+    items = {item.get("name"): item for item in spec.get("items", []) if isinstance(item, dict)}
+    notes = {}
     for note in spec.get("notes", []):
-        match = re.match(r"stretch row ([\w.+-]+), [^:]*: (.*)$", note)
+        match = STRETCH_NOTE.match(note)
         if match:
-            texts[match.group(1)] = match.group(2)
+            notes[match.group(1)] = (match.group(2), match.group(3))
+
     for row in rows:
-        if not row.cases:
-            row.fault = texts.get(row.name) or "no value and no reason in the report"
+        word = row_word(row, statuses[row.name])
+        if row.stretch:
+            if row.name not in notes:
+                raise MeasureError(f"the report gives no status of stretch row {row.name}")
+            said, text = notes[row.name]
+            if said.removesuffix(" on the schematic") != word:
+                raise MeasureError(f"row {row.name}: the report says {said!r}, the results table {word!r}")
+        else:
+            item = items.get(row.name)
+            if item is None or item.get("status") not in ("pass", "fail"):
+                raise MeasureError(f"the report gives no status of row {row.name}")
+            text = item.get("text", "")
+            if (item["status"] == "pass") != (word == "met"):
+                raise MeasureError(f"row {row.name}: the report says {item['status']}, the results table {word!r}")
+        row.status = word
+
+        if word == "not measured" or not row.cases:
+            if row.cases or word != "not measured":
+                raise MeasureError(f"row {row.name} is {word} in the report, with {len(row.cases)} values")
+            row.fault = text or "no value and no reason in the report"
+            continue
+
+        found = RESULT.match(text)
+        if not found:
+            raise MeasureError(f"row {row.name}: the report's words {text!r} give no worst case")
+        count = int(found.group("count") or 1)
+        if count != len(row.cases):
+            raise MeasureError(f"row {row.name}: the report counts {count} values, the run has {len(row.cases)}")
+        worst = [case for case in row.cases if case.where == found.group("where")]
+        if len(worst) != 1:
+            raise MeasureError(f"row {row.name}: the report's worst case {found.group('where')!r} is not one of the run's")
+        if word != "missed":
+            for case in row.cases:
+                case.status = word
+            continue
+        outside = int(found.group("outside") or 0) if count > 1 else 1
+        if outside == 0:
+            raise MeasureError(f"row {row.name} is missed, but the report counts no case outside its limits")
+        if outside == count:
+            for case in row.cases:
+                case.status = "missed"
+        elif outside == 1:
+            for case in row.cases:
+                case.status = "missed" if case is worst[0] else "met"
+        else:
+            raise MeasureError(f"row {row.name}: the report names only the worst of {outside} missed cases "
+                               f"({found.group('where')}), so the others have no status")
 
 
 def cell_netlists(folder, cells):
@@ -186,9 +262,9 @@ def load(config_path, folder):
         rows.append(Row(entry["name"], entry["figure"].split(".")[0], entry.get("about", entry["name"]), entry.get("unit", ""),
                         entry.get("min"), entry.get("max"), named,
                         entry.get("samples", 0), entry.get("stretch", False)))
-    read_table(folder / "spec" / "table.md", rows)
+    statuses = read_table(folder / "spec" / "table.md", rows)
     read_values(folder / "spec" / "values.csv", rows, corners)
-    faults(report, rows)
+    judge(report, rows, statuses)
     for row in rows:
         if row.cases:
             words = DRAWN_WORDS[drawn_netlist(folder / "spec", row.bench)]
@@ -217,6 +293,38 @@ def run_words(run, target):
             f"verdict {run.verdict}, spec check {run.spec_status}. {netlist_words(run)} "
             f"This page is generated by ``make {target}`` and must not be edited.")
     return textwrap.fill(text, 90, break_on_hyphens=False, break_long_words=False)
+
+
+def source_commit(inputs, root="."):
+    """The commit checked out where the run was made, and the run's inputs that differ from it.
+
+    Inputs that the commit does not hold (build products) are not compared.
+    """
+    if not inputs:
+        raise MeasureError("the report lists no inputs, so the run's commit can't be named")
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise MeasureError(f"git can't name the commit of {root} ({error})") from None
+    commit = head.stdout.strip()
+    compared, differ = 0, []
+    for path, digest in sorted(inputs.items()):
+        shown = subprocess.run(["git", "show", f"{commit}:{path}"], cwd=root, capture_output=True)
+        if shown.returncode != 0:
+            continue
+        compared += 1
+        if hashlib.sha256(shown.stdout).hexdigest() != digest:
+            differ.append(path)
+    if not compared:
+        raise MeasureError(f"none of the run's inputs is in commit {commit[:12]}, so the run's commit can't be named")
+    return commit, differ
+
+
+def commit_words(commit, differ):
+    text = f"The run read the files of commit {commit[:12]}"
+    if differ:
+        text += f", except {', '.join(differ[:-1]) + ' and ' if len(differ) > 1 else ''}{differ[-1]}, which differ from it"
+    return textwrap.fill(text + ".", 90, break_on_hyphens=False, break_long_words=False)
 
 
 def list_table(header, lines, widths=None):

@@ -12,9 +12,9 @@ from pathlib import Path
 
 from swathread import MeasureError
 from swathread.cli import guarded
+from swathread.code import CODES
 from swathread.results import drawn_netlist
 
-CODES = range(32)
 LINE = re.compile(r"^scurve tt code=(\d+)\S*: (.*)$")
 
 

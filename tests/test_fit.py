@@ -98,6 +98,29 @@ def test_csa_fit_refuses_nan_and_no_pulse():
         fit.fit_csa(time[:2], current[:2], pulse[:2], TAU_AC)
 
 
+def echoed(time, share):
+    """The two-pole pulse with a smaller copy 12 ns later, which no pair of poles gives."""
+    current, pulse = two_pole_pulse(time, 5e-9, TAU_R, TAU_F)
+    return current, pulse + share * np.interp(time - 12e-9, time, pulse, left=0)
+
+
+def test_csa_fit_keeps_a_slightly_imperfect_pulse():
+    time = np.arange(0, 80e-9, 5e-12)
+    current, excursion = echoed(time, 0.1)
+    found = fit.fit_csa(time, current, excursion, TAU_AC)
+    assert 0.02 < found["rms_error"] < 0.05
+
+
+@pytest.mark.parametrize("shape", ["echo", "plateau"])
+def test_csa_fit_refuses_a_poor_fit(shape):
+    time = np.arange(0, 80e-9, 5e-12)
+    current, excursion = echoed(time, 0.3)
+    if shape == "plateau":
+        excursion = np.interp(time, [5e-9, 6e-9, 16e-9, 17e-9], [0, 0.2, 0.2, 0], left=0, right=0)
+    with pytest.raises(MeasureError, match="unexplained"):
+        fit.fit_csa(time, current, excursion, TAU_AC)
+
+
 def test_input_resistance_is_the_excursion_over_the_current():
     time = np.linspace(0, 10e-9, 2001)
     current = trapezoid(time, 2e-9, 240e-15)
@@ -299,7 +322,7 @@ def test_acc_file_gives_both_time_constants(tmp_path):
 
 
 def test_dac_file_gives_zero_and_step(tmp_path):
-    time = np.linspace(0, 10e-6, 2001)
+    time = np.linspace(0, 20e-6, 4001)
     level = np.where(time < 5e-6, -12.25e-3, -29.75e-3)
     write_table(tmp_path / "dac.dat", ["time", "level", "v(vref)", "iref", "isupply"],
                 [time, level, 0.8958 + 0 * time, 4.2e-6 + 0 * time, 1e-11 + 0 * time])

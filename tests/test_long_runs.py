@@ -3,7 +3,9 @@ import hashlib
 import json
 import re
 import os
+import subprocess
 from datetime import datetime, timezone
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +14,7 @@ from swathread import MeasureError
 from swathread.crossings import main as crossings_main
 from swathread.post import SCAN_FC, least_firing, main as post_main
 from swathread.scan import committed_code, main as scan_main, spread
+from judged import item, spec_report, stretch_note, words
 from rst import list_rows
 
 STAMP = datetime(2025, 3, 4, 5, 6, tzinfo=timezone.utc).timestamp()
@@ -154,10 +157,6 @@ def run_folder(root, name, config, table_rows, values, report=None):
         writer = csv.writer(handle)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
         writer.writerows(values)
-    report = report or {"name": name, "verdict": "PARTIAL",
-                        "checks": {"spec": {"status": "fail", "items": [], "notes": [
-                            "disc, sky130_fd_sc_hd__buf_1: simulated from the SPICE netlist, with no layout extracted",
-                            "csa, bias and 1 more: simulated from the SPICE netlist, with no layout extracted"]}}}
     (folder / "report.json").write_text(json.dumps(report))
     benches = {line.split('"')[1]: line.split('"')[3].split(".")[0]
                for line in re.findall(r'name = "[^"]+"\nfigure = "[^"]+"', config)}
@@ -173,8 +172,15 @@ def run_folder(root, name, config, table_rows, values, report=None):
     return str(root / f"{name}.toml"), folder
 
 
-def crossing_folder(tmp_path, values=VALUES, report=None):
-    rows = [("Phase margin", "missed on the schematic"), (r"Step \| at DIN", "missed")]
+PM_WORDS = words(44.5, "deg", "at least 45", "hot csrc=1e-12", [67.36, 70.1, 52.5, 44.5], 1)
+STEP_WORDS = words(2.6, "mV", "at least 1.2, at most 2.5", "cold", [2.6, 1.75], 1)
+CROSSING_REPORT = spec_report("crossings", [item("pm", False, PM_WORDS), item("step", False, STEP_WORDS)], [
+    "disc, sky130_fd_sc_hd__buf_1: simulated from the SPICE netlist, with no layout extracted",
+    "csa, bias and 1 more: simulated from the SPICE netlist, with no layout extracted"])
+
+
+def crossing_folder(tmp_path, values=VALUES, report=CROSSING_REPORT, step_status="missed"):
+    rows = [("Phase margin", "missed on the schematic"), (r"Step \| at DIN", step_status)]
     return run_folder(tmp_path, "crossings", CONFIG, rows, values, report)
 
 
@@ -203,9 +209,9 @@ def test_crossings_page_lists_every_case(tmp_path):
 
 
 def test_crossings_page_names_a_row_that_was_not_measured(tmp_path):
-    report = {"name": "crossings", "verdict": "FAIL", "checks": {"spec": {"status": "fail", "items": [
-        {"name": "step", "status": "fail", "text": "2 of 2 runs gave no value: at cold, the run timed out"}]}}}
-    config, folder = crossing_folder(tmp_path, VALUES[:4], report)
+    report = spec_report("crossings", [item("pm", False, PM_WORDS), item(
+        "step", False, "2 of 2 runs gave no value: at cold, the run timed out")], verdict="FAIL")
+    config, folder = crossing_folder(tmp_path, VALUES[:4], report, "not measured")
     page = tmp_path / "crossings.rst"
     crossings_main([config, str(folder), str(page)])
     text = page.read_text()
@@ -217,6 +223,8 @@ def test_crossings_page_names_a_row_that_was_not_measured(tmp_path):
 @pytest.mark.parametrize("damage", [
     "no report", "garbled report", "other run", "no spec check", "no table", "table row renamed",
     "no values", "bad value", "unknown row", "unknown corner", "corner missing", "no netlists",
+    "no status of a row", "status unlike the table", "worst case not in the run", "count unlike the run",
+    "no count of missed cases", "garbled result",
 ])
 def test_crossings_page_refuses_a_damaged_run(tmp_path, damage):
     config, folder = crossing_folder(tmp_path)
@@ -247,6 +255,18 @@ def test_crossings_page_refuses_a_damaged_run(tmp_path, damage):
             path.unlink()
     elif damage == "corner missing":
         values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("step,hot")))
+    elif damage == "no status of a row":
+        report.write_text(json.dumps(spec_report("crossings", [item("pm", False, PM_WORDS)])))
+    elif damage == "status unlike the table":
+        report.write_text(json.dumps(spec_report("crossings", [item("pm", False, PM_WORDS), item("step", True, STEP_WORDS)])))
+    elif damage == "worst case not in the run":
+        report.write_text(report.read_text().replace("at cold", "at warm"))
+    elif damage == "count unlike the run":
+        report.write_text(report.read_text().replace("4 values", "5 values"))
+    elif damage == "no count of missed cases":
+        report.write_text(report.read_text().replace(", 1 outside", ""))
+    elif damage == "garbled result":
+        report.write_text(report.read_text().replace("(at least 45)", "at least 45"))
     page = tmp_path / "crossings.rst"
     with pytest.raises(MeasureError):
         crossings_main([config, str(folder), str(page)])
@@ -307,27 +327,86 @@ samples = 4
 corners = ["ss_hot", "ff_cold"]
 """
 
-NOMINAL = {"tt": (48, 46.7, 0.988), "ss_hot": (54, 47.1, 0.87), "ff_cold": (44, 45.0, 1.04)}
+NOMINAL = {"tt": (48, 46.7, 0.988), "ss_hot": (54, 47.1, 0.87), "ff_cold": (44, 45.0, 0.96)}
 SAMPLES = {"ss_hot": [50, 46, 56, 48], "ff_cold": [44, 48, 42, 46]}
+GAIN_WORDS = words(0.87, "mV/fC", "at least 0.9, at most 1", "ss_hot", [0.988, 0.87, 0.96], 1)
 
 
-def scan_folder(tmp_path, samples=SAMPLES, include_text=".param code=12\n"):
-    include = tmp_path / "threshold.inc"
-    include.write_text(include_text)
+def git(folder, *words):
+    return subprocess.run(["git", "-c", "user.name=swathread", "-c", "user.email=swathread@localhost", *words],
+                          cwd=folder, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def committed(folder, files):
+    """A repository holding the files, committed once; returns the commit."""
+    git(folder, "init", "-q")
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    git(folder, "add", *files)
+    git(folder, "commit", "-q", "-m", "scan inputs")
+    return git(folder, "rev-parse", "HEAD")
+
+
+def digests(folder, names):
+    return {name: hashlib.sha256((folder / name).read_bytes()).hexdigest() for name in names}
+
+
+def test_source_commit_of_unchanged_inputs(tmp_path):
+    from swathread.specrun import commit_words, source_commit
+    commit = committed(tmp_path, {"scan.sp": "deck\n", "threshold.inc": ".param code=10\n"})
+    (tmp_path / "disc.gds").write_bytes(b"layout")
+    found = source_commit(digests(tmp_path, ["scan.sp", "threshold.inc", "disc.gds"]), tmp_path)
+    assert found == (commit, [])
+    assert commit_words(*found) == f"The run read the files of commit {commit[:12]}."
+
+
+def test_source_commit_names_inputs_changed_since(tmp_path):
+    from swathread.specrun import commit_words, source_commit
+    commit = committed(tmp_path, {"scan.sp": "deck\n", "threshold.inc": ".param code=10\n", "csa.spice": "*\n"})
+    inputs = digests(tmp_path, ["scan.sp", "threshold.inc", "csa.spice"])
+    (tmp_path / "scan.sp").write_text("other deck\n")
+    (tmp_path / "csa.spice").write_text("* other\n")
+    inputs.update(digests(tmp_path, ["scan.sp", "csa.spice"]))
+    found = source_commit(inputs, tmp_path)
+    assert found == (commit, ["csa.spice", "scan.sp"])
+    assert " ".join(commit_words(*found).split()) == (f"The run read the files of commit {commit[:12]}, "
+                                                     "except csa.spice and scan.sp, which differ from it.")
+
+
+@pytest.mark.parametrize("case", ["no inputs", "no input in the commit", "no repository"])
+def test_source_commit_that_cannot_be_named_fails(tmp_path, case):
+    from swathread.specrun import source_commit
+    if case != "no repository":
+        committed(tmp_path, {"scan.sp": "deck\n"})
+    inputs = {} if case == "no inputs" else {"build/disc.gds": "0" * 64}
+    with pytest.raises(MeasureError):
+        source_commit(inputs, tmp_path)
+
+
+def scan_folder(monkeypatch, tmp_path, samples=SAMPLES, include_text=".param code=12\n", nominal=NOMINAL,
+                gain=("missed", GAIN_WORDS)):
+    monkeypatch.chdir(tmp_path)
+    committed(tmp_path, {"threshold.inc": include_text})
+    include = Path("threshold.inc")
     values = [[name, corner, str(figures[number]), "", "schematic"]
               for number, name in enumerate(["threshold", "threshold_peak", "gain"])
-              for corner, figures in NOMINAL.items()]
+              for corner, figures in nominal.items()]
     values += [["threshold_mismatch", f"{corner} sample {number + 1}", str(value), "fC", "schematic"]
                for corner, found in samples.items() for number, value in enumerate(found)]
-    report = {"name": "scan", "verdict": "PARTIAL", "inputs": {include.as_posix(): hashlib.sha256(include.read_bytes()).hexdigest()},
-              "checks": {"spec": {"status": "n/a", "items": [], "notes": []}}}
-    rows = [(name, "measured (stretch)") for name in ["threshold", "threshold_peak", "gain", "threshold_mismatch"]]
+    spread = [value for found in samples.values() for value in found]
+    notes = [stretch_note("threshold", "measured", words(48, "fC", "no limit", "tt", [48, 54, 44])),
+             stretch_note("threshold_peak", "measured", words(46.7, "mV", "no limit", "tt", [46.7, 47.1, 45.0])),
+             stretch_note("threshold_mismatch", "met", words(max(spread), "fC", "at most 65", "ss_hot sample 3", spread))]
+    report = spec_report("scan", [item("gain", gain[0] == "met", gain[1])], notes, status="fail",
+                         inputs={include.as_posix(): hashlib.sha256(include.read_bytes()).hexdigest()})
+    rows = [("threshold", "measured (stretch)"), ("threshold_peak", "measured (stretch)"), ("gain", gain[0]),
+            ("threshold_mismatch", "met (stretch)")]
     config, folder = run_folder(tmp_path, "scan", SCAN_CONFIG, rows, values, report)
     return config, folder, include
 
 
-def test_scan_page_gives_nominal_and_spread(tmp_path):
-    config, folder, include = scan_folder(tmp_path)
+def test_scan_page_gives_nominal_and_spread(tmp_path, monkeypatch):
+    config, folder, include = scan_folder(monkeypatch, tmp_path)
     page = tmp_path / "scan.rst"
     scan_main([config, str(folder), str(include), str(page)])
     text = page.read_text()
@@ -337,9 +416,51 @@ def test_scan_page_gives_nominal_and_spread(tmp_path):
     sigma_hot = np.std([50, 46, 56, 48], ddof=1)
     assert ["ss_hot", "4", "46", "56", "50", f"{sigma_hot:.4g}", f"{50 + 3 * sigma_hot:.4g}", "54"] in rows
     assert ["ff_cold", "4", "42", "48", "45", f"{np.std([44, 48, 42, 46], ddof=1):.4g}"] == rows[-1][:6]
-    assert "Row gain (at least 0.9, at most 1 mV/fC) is missed at ss_hot (0.87 mV/fC), ff_cold (1.04 mV/fC)." in text
+    assert "Row gain (at least 0.9, at most 1 mV/fC) is missed at ss_hot (0.87 mV/fC)." in text
     assert "committed threshold code (12)" in text
     assert "generated by ``make scan``" in text
+    assert f"The run read the files of commit {git(tmp_path, 'rev-parse', 'HEAD')[:12]}." in text
+
+
+def test_scan_page_takes_every_case_of_a_row_missed_throughout(tmp_path, monkeypatch):
+    nominal = {"tt": (48, 46.7, 1.1), "ss_hot": (54, 47.1, 0.87), "ff_cold": (44, 45.0, 1.04)}
+    gain = ("missed", words(1.1, "mV/fC", "at least 0.9, at most 1", "tt", [1.1, 0.87, 1.04], 3))
+    config, folder, include = scan_folder(monkeypatch, tmp_path, nominal=nominal, gain=gain)
+    page = tmp_path / "scan.rst"
+    scan_main([config, str(folder), str(include), str(page)])
+    assert ("Row gain (at least 0.9, at most 1 mV/fC) is missed at tt (1.1 mV/fC), ss_hot (0.87 mV/fC), "
+            "ff_cold (1.04 mV/fC).") in " ".join(page.read_text().split())
+
+
+def test_scan_page_names_no_miss_of_a_met_row(tmp_path, monkeypatch):
+    nominal = {"tt": (48, 46.7, 0.95), "ss_hot": (54, 47.1, 0.91), "ff_cold": (44, 45.0, 0.99)}
+    gain = ("met", words(0.99, "mV/fC", "at least 0.9, at most 1", "ff_cold", [0.95, 0.91, 0.99]))
+    config, folder, include = scan_folder(monkeypatch, tmp_path, nominal=nominal, gain=gain)
+    page = tmp_path / "scan.rst"
+    scan_main([config, str(folder), str(include), str(page)])
+    assert "missed" not in page.read_text()
+
+
+def test_scan_page_refuses_a_report_that_names_one_of_two_misses(tmp_path, monkeypatch):
+    nominal = {"tt": (48, 46.7, 0.988), "ss_hot": (54, 47.1, 0.87), "ff_cold": (44, 45.0, 1.04)}
+    gain = ("missed", words(1.04, "mV/fC", "at least 0.9, at most 1", "ff_cold", [0.988, 0.87, 1.04], 2))
+    config, folder, include = scan_folder(monkeypatch, tmp_path, nominal=nominal, gain=gain)
+    page = tmp_path / "scan.rst"
+    with pytest.raises(MeasureError, match="only the worst of 2 missed cases"):
+        scan_main([config, str(folder), str(include), str(page)])
+    assert not page.exists()
+
+
+@pytest.mark.parametrize("row", ["gain", "threshold_mismatch"])
+def test_scan_page_refuses_a_report_without_a_row_status(tmp_path, row, monkeypatch):
+    config, folder, include = scan_folder(monkeypatch, tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    spec = report["checks"]["spec"]
+    spec["items"] = [entry for entry in spec["items"] if entry["name"] != row]
+    spec["notes"] = [note for note in spec["notes"] if not note.startswith(f"stretch row {row},")]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(MeasureError, match=f"no status of (stretch )?row {row}"):
+        scan_main([config, str(folder), str(include), str(tmp_path / "scan.rst")])
 
 
 @pytest.mark.parametrize("values", [[46, 50, 56, 48], [56, 50, 48, 46], [48, 56, 46, 50]])
@@ -354,24 +475,24 @@ def test_spread_of_one_sample_fails():
         spread([48])
 
 
-def test_scan_page_refuses_a_short_sample_set(tmp_path):
-    config, folder, include = scan_folder(tmp_path, {"ss_hot": [50, 46, 56], "ff_cold": [44, 48, 42, 46]})
+def test_scan_page_refuses_a_short_sample_set(tmp_path, monkeypatch):
+    config, folder, include = scan_folder(monkeypatch, tmp_path, {"ss_hot": [50, 46, 56], "ff_cold": [44, 48, 42, 46]})
     page = tmp_path / "scan.rst"
     with pytest.raises(MeasureError, match="3 samples at ss_hot"):
         scan_main([config, str(folder), str(include), str(page)])
     assert not page.exists()
 
 
-def test_scan_page_refuses_a_changed_code(tmp_path):
-    config, folder, include = scan_folder(tmp_path)
+def test_scan_page_refuses_a_changed_code(tmp_path, monkeypatch):
+    config, folder, include = scan_folder(monkeypatch, tmp_path)
     include.write_text(".param code=13\n")
     with pytest.raises(MeasureError, match="changed"):
         committed_code(include, json.loads((folder / "report.json").read_text())["inputs"])
 
 
 @pytest.mark.parametrize("text", ["", "* no code\n", ".param code=12\n.param code=13\n"])
-def test_scan_page_refuses_an_include_without_one_code(tmp_path, text):
-    config, folder, include = scan_folder(tmp_path, include_text=text)
+def test_scan_page_refuses_an_include_without_one_code(tmp_path, text, monkeypatch):
+    config, folder, include = scan_folder(monkeypatch, tmp_path, include_text=text)
     with pytest.raises(MeasureError):
         scan_main([config, str(folder), str(include), str(tmp_path / "scan.rst")])
 

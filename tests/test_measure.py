@@ -7,7 +7,7 @@ from swathread import MeasureError
 from swathread.loop import main as loop_main, phase_margin
 from swathread.noise import enc_fc, jitter_s, rms
 from swathread.post import main as post_main
-from swathread.pulse import analyse, crossings, edge_ns, find_pulses, is_wrong
+from swathread.pulse import analyse, crossings, edge_ns, find_pulses, is_wrong, kick_mv, switching_ns
 from swathread.table import read_table
 from swathread.timing import min_step_ns, walk_ns
 
@@ -142,6 +142,91 @@ def test_hit_stuck_high_is_wrong():
     assert is_wrong(pulses[0], 48) and is_wrong(pulses[1], 48)
 
 
+# discriminator delay, release and threshold kick
+
+def ramp_at(time, middle, duration, rising, high=1.8):
+    """A linear edge whose midpoint lies at the given time."""
+    share = np.clip((time - middle) / duration + 0.5, 0, 1)
+    return high * (share if rising else 1 - share)
+
+
+def comparison(rise, fall, depth=0.1):
+    """DIN down from 0.9 V by depth over 10 to 20 ns and back by 60 ns, VTH at 0.87 V, HIT edges at VDD/2."""
+    time = np.linspace(0, 100e-9, 10001)
+    din = 0.9 - depth * np.interp(time, [10e-9, 20e-9, 60e-9], [0, 1, 0], left=0, right=0)
+    vth = 0.87 + 0 * time
+    hit = ramp_at(time, rise, 0.2e-9, True) * (time < 0.5 * (rise + fall)) \
+        + ramp_at(time, fall, 0.4e-9, False) * (time >= 0.5 * (rise + fall))
+    return time, din, vth, hit
+
+
+def test_delay_and_release_of_a_slow_pulse():
+    # DIN reaches VTH at 13 ns and VTH + 5 mV on the way back at 50 ns
+    time, din, vth, hit = comparison(15.5e-9, 55e-9)
+    delay, release = switching_ns(time, din, vth, hit, 0.9, 5e-3, (5e-9, 100e-9))
+    assert delay == pytest.approx(2.5, abs=1e-3)
+    assert release == pytest.approx(5.0, abs=1e-3)
+
+
+def test_hit_falling_before_din_releases_gives_a_negative_lag():
+    time, din, vth, hit = comparison(15.5e-9, 47e-9)
+    _delay, release = switching_ns(time, din, vth, hit, 0.9, 5e-3, (5e-9, 100e-9))
+    assert release == pytest.approx(-3.0, abs=1e-3)
+
+
+def test_hit_rising_before_din_crosses_gives_a_negative_delay():
+    time, din, vth, hit = comparison(12e-9, 55e-9)
+    delay, _release = switching_ns(time, din, vth, hit, 0.9, 5e-3, (5e-9, 100e-9))
+    assert delay == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_release_is_counted_from_vth_plus_the_hysteresis():
+    time, din, vth, hit = comparison(15.5e-9, 55e-9)
+    # VTH itself is reached at 48 ns on the way back, 2 mV below the 5 mV point
+    assert switching_ns(time, din, vth, hit, 0.9, 0.0, (5e-9, 100e-9))[1] == pytest.approx(7.0, abs=1e-3)
+    assert switching_ns(time, din, vth, hit, 0.9, 10e-3, (5e-9, 100e-9))[1] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("broken", ["din above vth", "hit stays low", "hit stays high", "din stays low", "window ends early"])
+def test_switching_without_a_crossing_fails(broken):
+    time, din, vth, hit = comparison(15.5e-9, 55e-9)
+    window = (5e-9, 100e-9)
+    if broken == "din above vth":
+        din = 0.9 - 0.02 * (din < 0.9)
+    elif broken == "hit stays low":
+        hit = 0 * time
+    elif broken == "hit stays high":
+        hit = ramp_at(time, 15.5e-9, 0.2e-9, True)
+    elif broken == "din stays low":
+        din = np.minimum(din, 0.85 + 0 * time) * (time > 13e-9) + din * (time <= 13e-9)
+    elif broken == "window ends early":
+        window = (5e-9, 52e-9)
+    with pytest.raises(MeasureError):
+        switching_ns(time, din, vth, hit, 0.9, 5e-3, window)
+
+
+@pytest.mark.parametrize("bump, dip, expected", [(2e-3, -3e-3, -3.0), (4e-3, -3e-3, 4.0)])
+def test_kick_is_the_largest_excursion_of_either_sign(bump, dip, expected):
+    time = np.linspace(0, 100e-9, 10001)
+    vth = 0.871 + bump * np.interp(time, [20e-9, 22e-9, 24e-9], [0, 1, 0], left=0, right=0) \
+        + dip * np.interp(time, [40e-9, 42e-9, 44e-9], [0, 1, 0], left=0, right=0) \
+        - 9e-3 * np.interp(time, [80e-9, 82e-9, 84e-9], [0, 1, 0], left=0, right=0)
+    assert kick_mv(time, vth, (10e-9, 70e-9)) == pytest.approx(expected, abs=1e-9)
+
+
+def test_kick_is_taken_against_the_value_at_the_start():
+    time = np.linspace(0, 100e-9, 10001)
+    vth = 0.870 + 2e-3 * (time > 30e-9)
+    assert kick_mv(time, vth, (10e-9, 70e-9)) == pytest.approx(2.0, abs=1e-9)
+    assert kick_mv(time, vth, (40e-9, 70e-9)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_of_an_empty_window_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        kick_mv(time, 0.87 + 0 * time, (50.1e-9, 50.5e-9))
+
+
 # walk and width steps
 
 @pytest.mark.parametrize("delays", [[3.0, 1.2], [1.2, 3.0], [2.0, 3.0, 1.2]])
@@ -224,6 +309,24 @@ def test_phase_margin_of_two_poles():
     assert 50 < margin < 70
 
 
+@pytest.mark.parametrize("gain, pole2", [(300.0, 10e6), (1000.0, 30e6)])
+def test_phase_margin_on_a_coarse_grid(gain, pole2):
+    # ten points a decade, so that reading one point late moves the margin by about a degree
+    frequency = np.logspace(3, 11, 81)
+    pole1 = 100e3
+    low, high = 1e3, 1e11
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(two_pole(np.array([middle]), gain, pole1, pole2)[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    expected = 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+    margin, found = phase_margin(frequency, two_pole(frequency, gain, pole1, pole2))
+    assert margin == pytest.approx(expected, abs=0.1)
+    assert found == pytest.approx(low, rel=3e-3)
+
+
 def test_phase_margin_of_one_pole_is_ninety():
     frequency = np.logspace(3, 11, 801)
     margin, _ = phase_margin(frequency, two_pole(frequency, 1000.0, 1e6, 1e15))
@@ -259,15 +362,63 @@ def test_post_command_without_its_file_fails(tmp_path):
         post_main(["channel", str(tmp_path)])
 
 
-def test_post_command_counts_wrong_pulses(tmp_path, capsys):
+def channel_bench(hits):
+    """The channel bench's four pulses, with DIN 1 mV/fC below 0.9 V and VTH at 0.87 V with two kicks a pulse.
+
+    DIN falls through VTH 0.833, 0.25 and 0.125 ns after the 72, 240 and 480 fC
+    pulses start, and rises back past VTH + 5 mV 13.75, 18.125 and 19.0625 ns after.
+    """
     starts, charges = [10e-9, 110e-9, 210e-9, 310e-9], [24, 72, 240, 480]
-    hits = [(113e-9, 130e-9), (213e-9, 235e-9), (313e-9, 345e-9)]
-    table = channel_table(hits, charges, starts)
-    table["headroom"] = 0.5 - 0.1 * np.exp(-((table["time"] - 315e-9) / 5e-9) ** 2)
-    out = run_post(tmp_path, "channel", table, capsys)
-    assert "wrong = 0" in out
-    assert "gain_mv_fc = 1.0000" in out
-    assert "headroom_min_mv = 400.0" in out
+    table = channel_table([], charges, starts)
+    time = table["time"]
+    hit = 0 * time
+    for (rise, rise_ns), (fall, fall_ns) in hits:
+        hit += ramp_at(time, rise, rise_ns * 1.25e-9, True) - ramp_at(time, fall, fall_ns * 1.25e-9, True)
+    table["v(hit)"] = hit
+    kicks = {110e-9: (1.5e-3, -0.5e-3), 210e-9: (0.5e-3, -0.5e-3), 310e-9: (1.0e-3, -2.5e-3)}
+    vth = 0.87 + 0 * time
+    for start, (up, down) in kicks.items():
+        vth += up * np.interp(time, start + np.array([6e-9, 7e-9, 8e-9]), [0, 1, 0], left=0, right=0)
+        vth += down * np.interp(time, start + np.array([30e-9, 31e-9, 32e-9]), [0, 1, 0], left=0, right=0)
+    table["vth"] = vth
+    table["headroom"] = 0.5 - 0.1 * np.exp(-((time - 315e-9) / 5e-9) ** 2)
+    return table
+
+
+# HIT edges as (VDD/2 time, 10 to 90 % time in ns): 72 fC delay 3 ns and release 5 ns,
+# 240 fC rising in 0.8 ns and falling in 2 ns, 480 fC delay 2 ns and release -1.5 ns
+CHANNEL_HITS = [((110.8333333e-9 + 3e-9, 0.1), (123.75e-9 + 5e-9, 0.1)),
+                ((213.5e-9, 0.8), (236.25e-9, 2.0)),
+                ((310.125e-9 + 2e-9, 0.1), (329.0625e-9 - 1.5e-9, 0.1))]
+
+
+def test_post_command_gives_every_channel_figure(tmp_path, capsys):
+    out = run_post(tmp_path, "channel", channel_bench(CHANNEL_HITS), capsys)
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    assert found["wrong"] == 0
+    assert found["gain_mv_fc"] == pytest.approx(1.0, abs=1e-4)
+    assert found["headroom_min_mv"] == pytest.approx(400.0, abs=0.1)
+    assert found["hit_rise_ns"] == pytest.approx(0.8, abs=2e-3)
+    assert found["hit_fall_ns"] == pytest.approx(2.0, abs=2e-3)
+    assert found["disc_delay_72_ns"] == pytest.approx(3.0, abs=2e-3)
+    assert found["disc_delay_480_ns"] == pytest.approx(2.0, abs=2e-3)
+    assert found["release_72_ns"] == pytest.approx(5.0, abs=2e-3)
+    assert found["release_480_ns"] == pytest.approx(-1.5, abs=2e-3)
+    assert found["vth_kick_72_mv"] == pytest.approx(1.5, abs=0.01)
+    assert found["vth_kick_480_mv"] == pytest.approx(-2.5, abs=0.01)
+
+
+def test_post_command_without_vth_fails(tmp_path, capsys):
+    table = channel_bench(CHANNEL_HITS)
+    del table["vth"]
+    with pytest.raises(MeasureError, match="vth"):
+        run_post(tmp_path, "channel", table, capsys)
+
+
+def test_post_command_fails_when_hit_never_falls_after_480_fc(tmp_path, capsys):
+    hits = CHANNEL_HITS[:2] + [((312.125e-9, 0.1), (500e-9, 0.1))]
+    with pytest.raises(MeasureError, match="HIT"):
+        run_post(tmp_path, "channel", channel_bench(hits), capsys)
 
 
 def test_recovery_counts_a_second_pulse_lost_under_a_long_first_hit(tmp_path, capsys):
@@ -293,8 +444,11 @@ def test_noise_command_with_one_72_fc_pulse(tmp_path, capsys):
     write_table(tmp_path / "pulse.dat", names, [table[name] for name in names])
     post_main(["noise", str(tmp_path)])
     out = capsys.readouterr().out
-    assert "gain_mv_fc = 1.0000" in out
-    assert "enc_fc" in out and "jitter_ps" in out
+    # 10 nV/rtHz over 1 kHz to 1 GHz is 316.2 uV, over 1 mV/fC, and DIN falls through VTH at 36 mV/ns
+    assert "noise_uv = 316.2\n" in out
+    assert "gain_mv_fc = 1.0000\n" in out
+    assert "enc_fc = 0.3162\n" in out
+    assert "jitter_ps = 8.78\n" in out
 
 
 # threshold code

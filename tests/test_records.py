@@ -14,6 +14,7 @@ from swathread.curves import main as curves_main, scan_share
 from swathread.post import SCAN_FC
 from swathread.records import (baselines, change_pct, error_pct, main as records_main, rate_record, read_card,
                                smallest_step, walk, width_record)
+from judged import item, spec_report, stretch_note, words
 from rst import list_rows
 
 CONFIG = Path(__file__).resolve().parent.parent / "benches" / "records.toml"
@@ -309,12 +310,38 @@ VALUES = {"width_72": 9.33, "width_240": 9.29, "width_480": 12.5, "width_step": 
           "shift_transistor": 4.75, "change_transistor": -6.25}
 
 
+# as signoff judged VALUES, the same at every corner
+STATUS = {"width_72": "met", "width_240": "met", "width_480": "missed", "width_step": "met", "walk": "met",
+          "walk_model": "met", "rate_first": "met", "rate_twentieth": "met", "shift_model": "measured",
+          "change_model": "measured", "shift_transistor": "measured", "change_transistor": "measured"}
+LIMITS = {"width_step": "at least 0.001", "walk": "at most 4", "walk_model": "at most 4"}
+
+
+def judged_report(rows, drop):
+    items, notes = [], []
+    for spec, corners in rows:
+        if spec["name"] in drop:
+            items.append(item(spec["name"], False, "4 of 4 runs gave no value: at tt, the command failed"))
+            continue
+        status = STATUS[spec["name"]]
+        limits = LIMITS.get(spec["name"], "at most 10" if "max" in spec else "no limit")
+        text = words(VALUES[spec["name"]], spec.get("unit", ""), limits, corners[0], [VALUES[spec["name"]]] * len(corners),
+                     len(corners) * (status == "missed"))
+        if spec.get("stretch"):
+            notes.append(stretch_note(spec["name"], status, text))
+        else:
+            items.append(item(spec["name"], status == "met", text))
+    return spec_report("records", items, notes)
+
+
 def records_folder(root, drop=(), report=None):
     config, rows = config_rows()
     folder = root / "run"
     (folder / "spec").mkdir(parents=True)
+    statuses = {spec["name"]: "not measured" if spec["name"] in drop else STATUS[spec["name"]] for spec, _corners in rows}
     (folder / "spec" / "table.md").write_text(HEADER + "".join(
-        f"| {spec['about']} | x | x | x | x | x | x | measured |\n" for spec, _corners in rows))
+        f"| {spec['about']} | x | x | x | x | x | x | {statuses[spec['name']]}{' (stretch)' * spec.get('stretch', False)} |\n"
+        for spec, _corners in rows))
     with open(folder / "spec" / "values.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["row", "where", "value", "unit", "netlist"])
@@ -329,9 +356,7 @@ def records_folder(root, drop=(), report=None):
             run.mkdir(parents=True)
             (run / "cells.spice").write_text(f"* The cells of bench {bench}\n* disc, extracted by Magic\n* csa\n")
             (run / "record.json").write_text(json.dumps(make(corner)))
-    report = report or {"name": "records", "verdict": "PARTIAL", "inputs": {},
-                        "checks": {"spec": {"status": "fail", "items": [], "notes": []}}}
-    (folder / "report.json").write_text(json.dumps(report))
+    (folder / "report.json").write_text(json.dumps(report or judged_report(rows, drop)))
     (folder / "netlists").mkdir()
     for cell in ("disc", "csa.schematic", "acc.schematic"):
         (folder / "netlists" / f"{cell}.spice").write_text("*\n")
@@ -360,9 +385,7 @@ def test_width_page_gives_model_and_transistors(tmp_path):
 
 
 def test_width_page_names_a_row_that_was_not_measured(tmp_path):
-    report = {"name": "records", "verdict": "FAIL", "inputs": {}, "checks": {"spec": {"status": "fail", "items": [
-        {"name": "walk", "status": "fail", "text": "4 of 4 runs gave no value: at tt, the command failed"}]}}}
-    folder = records_folder(tmp_path, drop=("walk",), report=report)
+    folder = records_folder(tmp_path, drop=("walk",))
     page = tmp_path / "record_width.rst"
     records_main(["width-page", str(CONFIG), str(folder), str(page)])
     flat = " ".join(page.read_text().split())
@@ -428,6 +451,16 @@ def test_plots_are_small_pngs(tmp_path):
         assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         width, height = int.from_bytes(target.read_bytes()[16:20], "big"), int.from_bytes(target.read_bytes()[20:24], "big")
         assert (width, height) == (600, 360)
+
+
+@pytest.mark.parametrize("kind, config, maker", [("width", CONFIG, "make record-width record-rate"),
+                                                  ("walk", CONFIG, "make record-width record-rate"),
+                                                  ("scan", CONFIG.parent / "scan.toml", "make scan")])
+def test_plot_without_its_run_names_the_target_that_makes_it(tmp_path, kind, config, maker):
+    folder = tmp_path / "records"
+    with pytest.raises(MeasureError, match=f"records/report.json: no such report, so {maker} must run first"):
+        curves_main([kind, str(config), str(folder), str(tmp_path / "plot.png")])
+    assert not (tmp_path / "plot.png").exists()
 
 
 def test_unknown_action_fails():

@@ -101,18 +101,49 @@ The discriminator was simulated from its extracted layout (capacitance only) in 
 
 ## Use
 
-Two commands serve a fresh machine. Each builds what it needs first: the
-Python packages of `requirements.txt` into `build/venv` (again whenever that
-file changes) and the discriminator's layout into `build/gds/disc.gds`.
+### Tools
+
+The tools below must be on the `PATH`, and the kit under `$PDK_ROOT`, before
+any `make` target runs. The versions are those that the tests and benches
+were last run with.
+
+| Tool | Tested with | How to get it |
+|---|---|---|
+| GNU make, Python 3 with `venv` and `ensurepip` | Python 3.13 | Distribution packages (`make`, `python3-venv` on Debian). |
+| ngspice | 45 | Distribution package `ngspice`. OSDI, which loads the Verilog-A model, needs ngspice 39 or later. |
+| Magic | 8.3.629 | Distribution package `magic`. |
+| KLayout | 0.30.8 | Distribution package `klayout`. |
+| OpenVAF | OpenVAF-reloaded | Release binary of OpenVAF-reloaded, installed as `openvaf`. There is no distribution package. |
+| signoff | 1.6c | The sign-off command of these machines, in `/opt/signoff`. It has no public package. |
+| sky130A kit | open_pdks build with `libs.tech/combined` | The open_pdks build of sky130A, with its ngspice, Magic and KLayout files under `libs.tech`. `PDK_ROOT` names the folder that holds `sky130A`. |
+
+The Python packages of `requirements.txt` are installed by make from PyPI
+into `build/venv`, again whenever that file changes, so the first target
+needs access to PyPI.
+
+`.ci/run` installs with apt-get whichever of make, ngspice, Magic, KLayout
+and python3-venv is missing, and stops if signoff or OpenVAF is not on the
+`PATH`. It installs no kit, so `PDK_ROOT` must be set and the kit in place
+before it runs. It then calls `make test`, and passes with an empty `HOME`.
+
+### Commands
+
+`make sim` and `make test` serve a fresh machine. Each builds what it needs
+first: the Python packages, the model (`make model`) and the discriminator's
+layout into `build/gds/disc.gds`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the channel bench at typical (power-up, then 24, 72, 240 and 480 fC) and plots DIN and HIT to `build/channel_tt.png`. |
 | `make model` | Compiles the Verilog-A model `model/swathread.va` with OpenVAF into `build/swathread.osdi`. |
-| `make test` | Runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
+| `make test` | Runs the measurement tests (pytest, one BLAS thread), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
-`.ci/run` installs the system tools that are missing and calls `make test`.
 The plot in `doc/channel_tt.png` names the `make sim` run that made it.
+
+The threshold code in `benches/threshold.inc` must be an integer from 0 to
+31. Every target that runs benches checks it first (`make threshold-code`),
+and every deck that includes `benches/code.inc` stops on any other code with
+a message that names it, also when signoff sets the code with `--at code=`.
 
 Longer runs stay outside CI. Each writes its result into `doc/` by its
 generator and names the run that made it, misses included.
@@ -124,20 +155,25 @@ generator and names the run that made it, misses included.
 | `make crossings` | Each block's shortest bench at the crossings of supply, temperature, transistor and passive corners that the locked corners skip (`doc/crossings.rst`). |
 | `make record-width` | Width and delay against charge from 72 to 480 fC in 2 fC steps on the model at every corner, with the transistor channel at 72, 240 and 480 fC (`doc/record_width.rst`, `doc/width_charge.png`, `doc/walk.png`). |
 | `make record-rate` | Baseline shift and width change under 240 fC at 10 MHz on the model at tt and ss_hot, with 20 pulses on transistors (`doc/record_rate.rst`). Both records come from one signoff run, so `make -k record-width record-rate` writes both pages even when a row is missed. |
-| `make plots` | Redraws the datasheet's plots from the last runs of the records, `make scan` and `make sim`. |
+| `make plots` | Redraws the datasheet's plots from the last runs of the records and of `make scan`, then runs `make sim` for the channel plot. On a fresh clone it stops at once and names the target that must run first (`make record-width record-rate`, or `make scan`). |
+| `make results WHERE="..."` | Rewrites the results tables of this README from the reports of the last `signoff run` of `signoff/swathread.toml` and `signoff/disc.toml` in `build/signoff`. |
 | `make datasheet WHERE="..."` | Rewrites the characteristics tables of `doc/datasheet.rst` from the last `signoff run` of the channel. |
-| `make layout` | Draws the discriminator from `layout/disc.tcl` in Magic into `build/gds/disc.gds`. |
+| `make layout` | Draws the discriminator from `layout/disc.tcl` in Magic into `build/gds/disc.gds`. Magic runs in a fresh folder under `build/gds`, and the last good GDS is replaced only by a non-empty one. A missing kit is named, and a failed run prints the end of `build/gds/magic.log`. |
 | `make layout-png` | Plots the drawn discriminator to `doc/disc_layout.png`. |
+
+`WHERE` is free text that the generated run line carries after the command,
+to say how and where the run was made. In the tables above it names `.ci/run`
+on a clean clone and the clone's commit. Without it the run line gives the
+command, the report's time and the verdict only.
+`make results` and `make datasheet` read the last reports under
+`build/signoff`, so they follow the `signoff run` that they describe.
 
 ## Sign-off
 
-The project needs ngspice, Magic, KLayout, OpenVAF, the sky130A PDK under
-`$PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and `signoff`,
-the sign-off command of this machine. signoff runs the benches at every
-corner, checks the drawn discriminator (DRC, LVS and extraction), and judges
-each figure against the specification's limits in
-`signoff/swathread.limits.toml` and `signoff/disc.limits.toml`. Only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
+signoff runs the benches at every corner, checks the drawn discriminator
+(DRC, LVS and extraction), and judges each figure against the
+specification's limits in `signoff/swathread.limits.toml` and
+`signoff/disc.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is
 on the pending list, `signoff/pending`.
 
 The channel contains no digital logic. The threshold code pins are static
