@@ -144,9 +144,20 @@ def scan(folder):
 
     threshold = least_firing(charges, [pulse.rises for pulse in pulses])
     (at_threshold,) = [pulse for pulse in pulses if pulse.charge_fc == threshold]
+    gain = pulses[-1].peak_mv / pulses[-1].charge_fc
     show("threshold_fc", threshold, 1)
     show("threshold_mv", at_threshold.peak_mv, 2)
-    show("gain_mv_fc", pulses[-1].peak_mv / pulses[-1].charge_fc, 4)
+    show("gain_mv_fc", gain, 4)
+
+    # the committed code's level at DIN, read before the first pulse
+    table = read_table(folder / f"hit_{SCAN_FC[0]}f.dat")
+    time = column(table, "time")
+    level = 1e3 * float(np.interp(pulses[0].start, time, column(table, "din") - column(table, "vth")))
+    if level <= 0:
+        raise MeasureError(f"VTH lies {-level:.2f} mV above DIN at rest, so no code level can be read")
+    show("dac_level_mv", level, 2)
+    show("dac_level_fc", level / gain, 2)
+    show("threshold_excess_fc", threshold - level / gain, 2)
 
 
 def ends(folder):

@@ -16,6 +16,7 @@ from swathread.specrun import commit_words, figure, list_table, load, run_words,
 
 TITLE = "Threshold scan"
 NOMINAL, SAMPLED, PEAK, GAIN = "threshold", "threshold_mismatch", "threshold_peak", "gain"
+LEVEL, EXCESS = "dac_level", "threshold_excess"
 
 
 def committed_code(include, inputs):
@@ -43,6 +44,8 @@ def row_named(run, name):
 
 
 def nominal(run, row, corner):
+    if corner not in row.corners:
+        return ""
     values = [case.value for case in row.cases if case.corner == corner]
     if row.cases and len(values) != 1:
         raise MeasureError(f"row {row.name}: {len(values)} values at {corner}, expected one")
@@ -52,21 +55,26 @@ def nominal(run, row, corner):
 def page(run, code, commit):
     threshold, sampled = row_named(run, NOMINAL), row_named(run, SAMPLED)
     peak, gain = row_named(run, PEAK), row_named(run, GAIN)
+    level, excess = row_named(run, LEVEL), row_named(run, EXCESS)
     text = [TITLE, "=" * len(TITLE), "",
             "The effective threshold is the least charge of one pixel pulse that makes HIT fire, with",
             f"the committed threshold code ({code}) held at every corner. The scan bench applies one pulse",
             "from the operating point for each charge from 30 to 72 fC in 2 fC steps, so every threshold",
             "below is quantised to 2 fC. The peak at DIN is that of the least charge that fires, and",
-            "the gain is the peak at DIN per fC at 72 fC.", "",
+            "the gain is the peak at DIN per fC at 72 fC. The DAC level is DIN minus VTH at rest",
+            "over that gain, and the excess is the threshold minus the DAC level, which the code's",
+            f"choice at typical holds within {figure(excess.high)} fC.", "",
             run_words(run, "scan"), "", commit_words(*commit), "",
             "Nominal runs", "------------", ""]
 
     netlists = {case.corner: case.netlist for case in threshold.cases}
-    text += list_table(["Corner", "Threshold (fC)", "Peak at DIN (mV)", "Gain (mV/fC)", "Netlist"],
+    text += list_table(["Corner", "Threshold (fC)", "Peak at DIN (mV)", "Gain (mV/fC)", "DAC level (fC)",
+                        "Excess (fC)", "Netlist"],
                        [[corner, nominal(run, threshold, corner), nominal(run, peak, corner),
-                         nominal(run, gain, corner), netlists.get(corner, "")] for corner in threshold.corners])
+                         nominal(run, gain, corner), nominal(run, level, corner), nominal(run, excess, corner),
+                         netlists.get(corner, "")] for corner in threshold.corners])
     text += [""]
-    for row in (threshold, peak, gain):
+    for row in (threshold, peak, gain, level, excess):
         if not row.cases:
             text += [f"Row {row.name} was not measured: {row.fault}", ""]
         missed = [case for case in row.cases if case.status == "missed"]

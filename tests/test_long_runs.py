@@ -61,7 +61,7 @@ def test_scan_of_one_charge_fails():
 
 # scan post function
 
-def scan_run(folder, threshold_fc, gain_mv_fc, charges=SCAN_FC, skip=()):
+def scan_run(folder, threshold_fc, gain_mv_fc, charges=SCAN_FC, skip=(), level_mv=45.0):
     time = np.linspace(0, 80e-9, 8001)
     for charge in charges:
         if charge in skip:
@@ -72,8 +72,9 @@ def scan_run(folder, threshold_fc, gain_mv_fc, charges=SCAN_FC, skip=()):
         peak_mv = gain_mv_fc * charge + 0.05 * (72 - charge)
         din = 0.9 - peak_mv * 1e-3 * np.interp(time, [20e-9, 24e-9, 60e-9], [0, 1, 0], left=0, right=0)
         hit = 1.8 * ((time > 25e-9) & (time < 35e-9)) if charge >= threshold_fc else 0 * time
-        write_table(folder / f"hit_{charge}f.dat", ["time", "i(vpix)", "v(hit)", "v(vdd)", "din"],
-                    [time, -current, hit, 1.8 + 0 * time, din])
+        vth = 0.9 - level_mv * 1e-3 + 0.2e-3 * np.interp(time, [20e-9, 24e-9, 60e-9], [0, 1, 0], left=0, right=0)
+        write_table(folder / f"hit_{charge}f.dat", ["time", "i(vpix)", "v(hit)", "v(vdd)", "din", "vth"],
+                    [time, -current, hit, 1.8 + 0 * time, din, vth])
 
 
 def test_scan_prints_threshold_and_gain(tmp_path, capsys):
@@ -84,6 +85,23 @@ def test_scan_prints_threshold_and_gain(tmp_path, capsys):
     assert "threshold_mv = 47.80\n" in out
     assert "gain_mv_fc = 0.9000\n" in out
     assert "50:0 52:1" in out
+    assert "dac_level_mv = 45.00\n" in out
+    assert "dac_level_fc = 50.00\n" in out
+    assert "threshold_excess_fc = 2.00\n" in out
+
+
+def test_scan_excess_follows_the_dac_level(tmp_path, capsys):
+    scan_run(tmp_path, 48, 1.2, level_mv=36.0)
+    post_main(["scan", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "dac_level_fc = 30.00\n" in out
+    assert "threshold_excess_fc = 18.00\n" in out
+
+
+def test_scan_with_vth_above_din_fails(tmp_path):
+    scan_run(tmp_path, 48, 1.0, level_mv=-5.0)
+    with pytest.raises(MeasureError, match="above DIN"):
+        post_main(["scan", str(tmp_path)])
 
 
 def test_scan_with_a_missing_file_fails(tmp_path):
@@ -312,6 +330,18 @@ figure = "scan.threshold_mv"
 unit = "mV"
 stretch = true
 [[spec]]
+name = "dac_level"
+figure = "scan.dac_level_fc"
+unit = "fC"
+stretch = true
+[[spec]]
+name = "threshold_excess"
+figure = "scan.threshold_excess_fc"
+min = -4
+max = 4
+unit = "fC"
+corners = ["tt"]
+[[spec]]
 name = "gain"
 figure = "scan.gain_mv_fc"
 min = 0.9
@@ -391,15 +421,22 @@ def scan_folder(monkeypatch, tmp_path, samples=SAMPLES, include_text=".param cod
     values = [[name, corner, str(figures[number]), "", "schematic"]
               for number, name in enumerate(["threshold", "threshold_peak", "gain"])
               for corner, figures in nominal.items()]
+    level = {corner: figures[0] - 2.5 for corner, figures in nominal.items()}
+    values += [["dac_level", corner, str(value), "fC", "schematic"] for corner, value in level.items()]
+    values += [["threshold_excess", "tt", "2.5", "fC", "schematic"]]
     values += [["threshold_mismatch", f"{corner} sample {number + 1}", str(value), "fC", "schematic"]
                for corner, found in samples.items() for number, value in enumerate(found)]
     spread = [value for found in samples.values() for value in found]
     notes = [stretch_note("threshold", "measured", words(48, "fC", "no limit", "tt", [48, 54, 44])),
              stretch_note("threshold_peak", "measured", words(46.7, "mV", "no limit", "tt", [46.7, 47.1, 45.0])),
              stretch_note("threshold_mismatch", "met", words(max(spread), "fC", "at most 65", "ss_hot sample 3", spread))]
-    report = spec_report("scan", [item("gain", gain[0] == "met", gain[1])], notes, status="fail",
+    notes += [stretch_note("dac_level", "measured", words(max(level.values()), "fC", "no limit", "tt",
+                                                        list(level.values())))]
+    judged = [item("gain", gain[0] == "met", gain[1]), item("threshold_excess", True, words(2.5, "fC", "at least -4, at most 4", "tt", [2.5]))]
+    report = spec_report("scan", judged, notes, status="fail",
                          inputs={include.as_posix(): hashlib.sha256(include.read_bytes()).hexdigest()})
-    rows = [("threshold", "measured (stretch)"), ("threshold_peak", "measured (stretch)"), ("gain", gain[0]),
+    rows = [("threshold", "measured (stretch)"), ("threshold_peak", "measured (stretch)"),
+            ("dac_level", "measured (stretch)"), ("threshold_excess", "met"), ("gain", gain[0]),
             ("threshold_mismatch", "met (stretch)")]
     config, folder = run_folder(tmp_path, "scan", SCAN_CONFIG, rows, values, report)
     return config, folder, include
@@ -411,8 +448,8 @@ def test_scan_page_gives_nominal_and_spread(tmp_path, monkeypatch):
     scan_main([config, str(folder), str(include), str(page)])
     text = page.read_text()
     rows, text = list_rows(text), " ".join(text.split())
-    assert ["ss_hot", "54", "47.1", "0.87", "schematic"] in rows
-    assert ["tt", "48", "46.7", "0.988", "schematic"] in rows
+    assert ["ss_hot", "54", "47.1", "0.87", "51.5", "", "schematic"] in rows
+    assert ["tt", "48", "46.7", "0.988", "45.5", "2.5", "schematic"] in rows
     sigma_hot = np.std([50, 46, 56, 48], ddof=1)
     assert ["ss_hot", "4", "46", "56", "50", f"{sigma_hot:.4g}", f"{50 + 3 * sigma_hot:.4g}", "54"] in rows
     assert ["ff_cold", "4", "42", "48", "45", f"{np.std([44, 48, 42, 46], ddof=1):.4g}"] == rows[-1][:6]
