@@ -108,3 +108,144 @@ bench met its rows at all six crossings.
        for 1 ns must give exactly one hit. It is still missed and stays on
        the pending list. The yield rows cover the mismatch samples, and the
        threshold scan (``make scan``) records the effective threshold.
+
+Revision 2 of the discriminator
+-------------------------------
+
+The landed channel was probed at single corners before the discriminator's
+second revision (F1 and F4 below), and the revised plan was read by hand
+against the same cases (P4 to P6). The revised discriminator was then
+reviewed once more, before its design work, from the specification, the
+revised plan and the landed netlists alone, working cases by hand and with
+small transistor decks (Q1 to Q5). No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Both landed stages rest saturated at idle: the preamplifier outputs
+       sit 0.22 to 0.32 V apart and the common-source device is in deep
+       triode with its output at VDD, 0.9 V from the inverter's trip. Code
+       10 sets 31 fC at DIN, but the effective threshold is 48 to 52 fC (52
+       to 56 fC with a 6.5 pF source), the discriminator supplies 1.05 to
+       1.33 ns of the walk, HIT falls 4.6 to 6.8 ns late, and 4 mV held
+       1 ns gives no hit in ss_hot.
+     - serious
+     - The discriminator is a chain of stages whose swing is limited by their
+       own tail currents: a resistor-loaded first stage, then a mirror-loaded
+       single-ended stage whose output returns through 6.5 kOhm to a replica
+       of the first inverter's trip level, so it rests 0.17 to 0.19 V below
+       that trip at idle and no gain-path node rests at a rail. The code is
+       chosen again at typical.
+     - Row sense. The scan page's row threshold_excess (effective threshold
+       within 4 fC of the DAC level at tt). The channel bench's
+       ``disc_delay_72_ns``, ``disc_delay_480_ns``, ``release_72_ns`` and
+       ``release_480_ns``.
+   * - F4
+     - VTH dips 1.7 to 2.2 mV during 72 fC and up to 7.0 mV during 480 fC
+       through the input pair's gate capacitance into the 5 pF VTH filter.
+       In the sense bench VTH followed the input by 1.0 to 1.2 mV, so its
+       4 mV case applied only 2.8 to 3.0 mV.
+     - moderate
+     - A smaller input pair and a 20 pF VTH filter (below). The sense bench
+       takes VTH from the DAC at the committed code, with its pins as in
+       the channel, and measures the idle overdrive against that VTH.
+     - Row kickback. Row sense.
+   * - P4
+     - A chain that rests linear at the 48 mV idle must reach 92 % of its
+       step response inside the 1 ns pulse to fire on 4 mV, which no
+       0.5 ns stage does (86 % with one pole).
+     - serious
+     - Every stage is tail-limited with a small swing, so at idle it rests
+       a few millivolts of input from leaving its limit. See Q1 for the
+       gain and swing of each stage.
+     - Row sense. The channel bench's discriminator delay at 72 and 480 fC.
+   * - P5
+     - The landed 64/0.6 pair moves about 14 fC into the 5 pF VTH filter
+       on a 480 fC pulse, about 3 mV, which lasts into the recovery pulse.
+     - moderate
+     - The input pair is 24/0.9 (sized for about 1 mV of offset) in place of
+       64/0.6, and the VTH filter is 20 pF. On the schematic the largest
+       VTH excursion during 480 fC is 0.31 to 0.44 mV over the corners.
+     - Row kickback (at most 1 mV at every corner).
+   * - P6
+     - With a linear idle the gain ahead of the first inverter is at most
+       6, so its 12 mV trip sigma refers to 1.9 mV at DIN, and with the
+       pair the total is about 2.3 mV.
+     - moderate
+     - Offset budgeted by stage: the pair about 1 mV, the second pair (6/0.5)
+       and the inverter against its replica divided by the first stage's
+       gain. On the schematic the sigma is 2.82 mV (ss_hot) and 2.30 mV
+       (ss_cold), within the 5 mV limit but over the 1.5 mV budget, because
+       the gain ahead of the first inverter is only about five.
+     - Row offset_sigma on the extracted discriminator (40 samples, ss_hot
+       and ss_cold), and the scan over samples.
+   * - Q1
+     - A gain of at least 10 with a 40 mV output clamp cannot be built from
+       MOS devices. The steepest characteristic in the kit is the
+       subthreshold exponential (n U_T about 40 mV at 85 C), so a clamp
+       that carries the steered current sits near 185 mV at ss_hot. The
+       stage then leaves it in 0.86 ns on 4 mV, not 0.35 ns. For a stage
+       limited by its own tail the clamp over the gain is I_tail/g_m, at
+       least about 2 n U_T.
+     - serious
+     - No clamp device is used. Each stage is limited by its own tail: the
+       first stage (80 uA, about 3.6 kOhm loads, gain about 2.3) and the
+       single-ended stage (40 uA, 6.5 kOhm, swing about 0.26 V). Row sense
+       is still missed in ss_hot after three attempts on this architecture
+       (Design failures, section "Sensitivity with the limiting
+       discriminator"), and stays on the pending list.
+     - Row sense in ss_hot, with VTH from the DAC.
+   * - Q2
+     - Gain 10 with a 0.5 ns pole needs about 1.1 mS per device at the
+       50 to 60 fF that each first-stage output carries after extraction,
+       about 160 uA of tail for that stage alone against a 100 uA budget
+       for the whole discriminator.
+     - serious
+     - The discriminator draws about 131 uA at tt (first stage 80 uA, single-
+       ended stage 40 uA, replica and inverter), over the 100 uA budget,
+       which was set before the node capacitance was known. The channel's
+       quiescent power is 0.63 mW at tt on the schematic, within the
+       specification's 1.0 mW.
+     - Row power. The channel bench's discriminator delays.
+   * - Q3
+     - The landed driver (36/0.15 pull-up, 4.8/0.15 pull-down) falls to
+       VDD/2 in 1.49 ns at ss_hot into 2 pF and a buffer, which alone uses
+       the 1.5 ns release-lag budget. Its rise is 1.01 ns at ss_cold.
+     - serious
+     - The pull-down is 12/0.15 with a 5/10 predriver, and the pull-up 48/0.15
+       (four to one). On the schematic HIT rises in 0.42 to 0.70 ns and
+       falls in 0.48 to 0.83 ns. The release lag is still 1.8 to 2.9 ns, over
+       the 1.5 ns budget, because the stages ahead of the driver release
+       slowly.
+     - The channel bench's ``release_480_ns``, ``hit_rise_ns`` and
+       ``hit_fall_ns`` at every corner.
+   * - Q4
+     - A pair sized for 1 mV of offset (36/0.6) still kicks VTH by 1.0 to
+       1.07 mV through 5 pF with ideal clamps, and the landed-size PMOS
+       loads add 0.89 mV of offset at the input, which the budget left
+       out.
+     - moderate
+     - The VTH filter is 20 pF (45 kOhm and four 5 pF MIM units, about
+       1 us, the time constant of the AC coupling). The first stage has
+       resistor loads, whose mismatch is counted in the offset budget.
+     - Row kickback. Row offset_sigma.
+   * - Q5
+     - At 1.62 V in ss_cold the landed six-unit tail keeps 0.11 to 0.16 V,
+       and its current falls from 55 to 52 uA during a pulse while I_h does
+       not. PMOS loads whose gates return to the outputs put the outputs at
+       0.34 V in ss_cold, which leaves the next stage no input range.
+     - moderate
+     - Every mirror unit is 16/1 (V_dsat about 75 mV). The first stage's
+       output common mode is set by one shared resistor from VDD (5.2 um
+       long), so both tails and the pair device that carries the idle
+       current keep at least 50 mV above V_dsat at 1.62 V in ss_cold and at
+       1.98 V in ff_cold.
+     - Rows function, yield_72fc and recovery in ss_cold, and the crossing
+       runs at slow and cold (``make crossings``).

@@ -164,3 +164,89 @@ whose differential swing is clamped to a few tens of millivolts followed by
 more gain, or a regenerative stage, and that change needs its own design
 review and a new layout. The row stays on the pending list with these three
 attempts.
+
+Limiting discriminator, first cuts
+----------------------------------
+
+The second discriminator keeps every gain-path node off the rails by limiting
+each stage's swing with its own tail current. Its first cuts met the
+channel's rows but failed in ways worth keeping. Figures are from the
+schematic with estimated wire loads.
+
+A mirror-loaded single-ended stage whose output current was set by a replica
+of the first inverter rested 70 mV from the inverter's trip at tt but 330 mV
+at ss_hot, and the cell drew 266 uA at ff_cold, because the replica's
+strength follows the inverter's crowbar current, which changes about thirty
+times over the corners. The stage now returns its output to a replica-set
+trip level through a resistor, so its swing is a current times a resistance.
+
+A replica of two stacked devices tripped 16 mV above the single inverter, and
+a replica of one 0.42 um finger against a 1.26 um inverter gave about 30 mV of
+systematic difference at ss_hot from the narrow-width effect. In both cases
+the node before the inverter settled between the two levels on a slow release
+and HIT stayed high. The replica is now two fingers of the inverter's own
+width, and the inverter three of them.
+
+With the second stage's pair on low-threshold devices, its tail went into
+triode at ff_cold, because the first stage's common mode follows VDD while
+the trip level follows VDD/2. Regular devices and a larger common-mode
+resistor fixed it. The last tail and the pair device that carries the idle
+current were still within 5 mV of triode at ss_cold with a 4 um common-mode
+resistor. At 5.2 um they keep 68 mV at ss_cold and 51 mV at ff_cold above
+V_dsat.
+
+Three resistor-loaded stages with a single-ended output stage of gain 0.9 met
+the offset limit (3.4 to 3.75 mV sigma) but needed 1.35 to 2.3 ns from DIN to
+HIT and 2.3 to 4.9 ns to release, because the first inverter received only
+about 23 mV for 4 mV at DIN and its large second-stage pair (16/0.5) loaded
+the stage before it with about 45 fF. The committed cell has two stages: the
+first stage and a mirror-loaded single-ended stage whose mirror doubles the
+signal current into a 6.5 kOhm load to the trip level.
+
+Sensitivity with the limiting discriminator
+-------------------------------------------
+
+Row sense was tried three times on the new architecture, with VTH from the
+DAC through its 20 pF filter. None of them meets it in ss_hot, so the row
+stays on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cell
+     - 1 ns hits (ss_hot)
+     - 100 ns delay (ns)
+     - Offset sigma (mV)
+     - Idle current at tt (uA)
+   * - 1
+     - three resistor-loaded stages (80, 30 and 20 uA) and a single-ended
+       stage with current-source loads
+     - 0 (0 at every corner)
+     - 2.94
+     - 3.75
+     - 191
+   * - 2
+     - attempt 1 with 7 and 8 kOhm loads and smaller second and third pairs
+     - 1 (fires at tt, ss_hot and ff_cold, not at ss_cold, in a step deck
+       with VTH through 45 kOhm and 20 pF)
+     - not run
+     - 10.2, over the 5 mV limit
+     - not run
+   * - 3, committed
+     - first stage (80 uA) and a mirror-loaded single-ended stage (40 uA)
+     - 0 (fires at ff_cold only)
+     - 3.05
+     - 2.82
+     - 131
+
+The first stage idles 111 mV from balance at ss_hot and must reach the
+opposite sign before its load responds, which takes about 0.6 ns of the 1 ns
+pulse. The single-ended stage then swings 0.26 V either side of the trip
+level with a time constant of about 0.25 ns, and the inverters and the driver
+take 0.7 to 1.2 ns more, so the propagated pulse dies before the first
+inverter switches. Attempt 2 shows that lighter loads buy the speed, but its
+gain ahead of the first inverter is too low for the inverter's trip
+mismatch. Meeting both needs more gain per unit of node capacitance than
+these stages give at 1.62 V in the slow corner, for example a drawn cell whose
+internal nodes carry much less than the 20 fF estimated for each.
