@@ -28,6 +28,9 @@ proc dev {name type x ref side args} {
     select clear
 }
 
+# source and drain stripe pitch of a finger of length l
+proc pitch {l} { return [expr {max($l + 0.29, 0.48)}] }
+
 proc v1 {x y} {
     box [q [expr {$x - 0.13}]]um [q [expr {$y - 0.13}]]um [q [expr {$x + 0.13}]]um [q [expr {$y + 0.13}]]um
     sky130::via1_draw
@@ -38,9 +41,33 @@ proc v2 {x y} {
 }
 proc v12 {x y} { v1 $x $y; v2 $x $y }
 
-proc track {x1 x2 y} { rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}] }
-proc trunk {x y1 y2} { rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}] }
-proc m1v {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
+# via stack on a gate pad, set off from the diffusion on side dir (1 above, -1 below)
+proc gate_via {x pad dir} {
+    set y [expr {$pad + $dir * 0.06}]
+    rect m1 [expr {$x - 0.18}] [expr {min($pad - $dir * 0.115, $y + $dir * 0.13)}] [expr {$x + 0.18}] [expr {max($pad - $dir * 0.115, $y + $dir * 0.13)}]
+    v12 $x $y
+}
+
+proc track {x1 x2 y} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+}
+proc trunk {x y1 y2} {
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
+}
+proc m1v {x y1 y2} {
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+proc m1h {x1 x2 y} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+proc m2v {x y1 y2} {
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
 
 # tap strip with its metal1 rail
 proc tap {kind x1 x2 y} {
@@ -52,272 +79,627 @@ proc tap {kind x1 x2 y} {
     rect m1 [expr {$x1 - 0.15}] [expr {$y - 0.3}] [expr {$x2 + 0.15}] [expr {$y + 0.3}]
 }
 
+# resistors drawn by the kit's 0.35 um generator, widened; the generator places
+# nx bars 1.48 um apart in one implant window
+proc res {name x bot w l {nx 1}} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w wmax 0 l $l nx $nx guard 0
+    select cell $name
+    set b [box values]
+    set width [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
+    move to [q [expr {$x - $width / 2.0}]]um [q $bot]um
+    select clear
+}
+proc res_top {bot l} { return [expr {$bot + $l + 4.16}] }
+
+# stripes of an nf finger device at x, counted from the side dir, sources first
+proc stripes {x l nf dir} {
+    set sources {}
+    set drains {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set s [expr {$x - $dir * ($i - $nf / 2.0) * [pitch $l]}]
+        if {$i % 2} { lappend drains $s } else { lappend sources $s }
+    }
+    return [list $sources $drains]
+}
+
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
-set xc 15.5
+set plvt sky130_fd_pr__pfet_01v8_lvt
 
-# rails
-set vss0 0.6
-set vss2 10.6
-set vss5 31.5
-set vdd8 41.9
-set pb 35.9
-foreach y [list $vss0 $vss2 $vss5] { tap p 0.5 30.1 $y }
-tap n 0.8 29.2 $vdd8
-rect nwell 0.5 [expr {$pb - 0.6}] 29.6 [expr {$vdd8 + 0.6}]
-rect m1 0.3 0.3 0.8 31.8
-rect m1 29.8 0.3 30.3 31.8
 
-# bias row: tail T, hysteresis H, diode D, dummies at the ends
-set bot 1.5
-set top 9.5
-set order {X T H1 T H2 T D T H3 T H4 T X}
-for {set k 0} {$k < 13} {incr k} {
-    set x [expr {$xc + ($k - 6) * 2.2}]
-    set left [expr {$x - 0.645}]
-    set right [expr {$x + 0.645}]
-    set unit [lindex $order $k]
-    if {$unit == "X"} {
-        dev bx$k $nfet $x $bot bot w 8 l 1 nf 1 topc 0 botc 1
-        rect m1 [expr {$x - 0.76}] [expr {$vss0 + 0.2}] [expr {$x + 0.76}] [expr {$bot + 0.2}]
-        continue
+# sizes, w per finger
+set bias {w 8 l 1}
+set hyst {w 6 l 1}
+set pair1 {w 6 l 0.9}
+set pair2 {w 4 l 0.5 nf 2}
+set dse {w 8 l 0.5 nf 2}
+set dse_type $nfet
+set psrc {w 4 l 1}
+set switch {w 1 l 0.15}
+set load1 {w 1 l 11}
+set cm1 {w 0.35 l 4}
+set load2 {w 1 l 33}
+set cm2 {w 0.35 l 17}
+set load3 {w 1 l 33}
+
+# mirror units of two fingers: tails of the three pairs (T U V) and the pmos source (P)
+set units {T 8 U 3 V 2 P 1}
+
+# first pair fingers, lower and upper row, A for xm1 and B for xm2
+set pair1_rows {{B A A B} {A B B A}}
+
+# logic at l 0.15 in fingers of one width, nmos and pmos counts and widths
+set inv1 {nn 3 np 3 wn 0.42 wp 0.84}
+set inv2 {nn 1 np 1 wn 1.5 wp 3}
+set pre {nn 1 np 2 wn 5 wp 5}
+set replica {nn 2 np 2 wn 0.42 wp 0.84}
+set drive_n {nf 4 w 3}
+set drive_p {nf 16 w 3}
+
+set bias_pitch 1.9
+set pair_pitch 2.0
+set finger_pitch 1.1
+
+# Bias rows: D the diode, H the hysteresis source, X dummies. One finger of every
+# unit goes in each row, and the upper row is the lower one turned by 180 degrees
+# about the centre, so every tail shares the diode's centroid.
+proc bias_order {units} {
+    set total 0
+    dict for {unit count} $units { incr total $count }
+    set n [expr {$total + 4}]
+    set centre [expr {($n - 1) / 2}]
+    set order [lrepeat $n {}]
+    lset order 0 X
+    lset order end X
+    lset order $centre D
+    lset order [expr {$centre + 1}] H
+    # spread the units by smooth weighted round robin
+    set credit [dict create]
+    dict for {unit count} $units { dict set credit $unit 0 }
+    for {set k 1} {$k < $n - 1} {incr k} {
+        if {[lindex $order $k] != ""} { continue }
+        set best ""
+        dict for {unit count} $units {
+            dict incr credit $unit $count
+            if {$best == "" || [dict get $credit $unit] > [dict get $credit $best]} { set best $unit }
+        }
+        dict incr credit $best -$total
+        lset order $k $best
     }
-    dev b$unit$k $nfet $x $top top w 8 l 1 nf 1 topc 1 botc 0
-    switch $unit {
-        T  { v1 $left [expr {$bot + 1.6}]; m1v $right $vss0 [expr {$bot + 0.3}] }
-        H1 { v1 $left [expr {$bot + 5.2}]; v1 $right [expr {$bot + 4.0}] }
-        H2 { v1 $left [expr {$bot + 4.0}]; v1 $right [expr {$bot + 2.8}] }
-        H3 - H4 { v1 $left [expr {$bot + 2.8}]; m1v $right $vss0 [expr {$bot + 0.3}] }
-        D  { m1v $left $top [expr {$top + 0.2}]; m1v $right $vss0 [expr {$bot + 0.3}] }
+    return $order
+}
+set bias_row [bias_order $units]
+set bias_track {T 1.0 U 2.4 V 3.8 P 5.2 H 6.6}
+
+# columns across the cell
+set xrc1_x 1.1
+set s1_x [expr {$xrc1_x + 1.895}]
+set xr1_x [expr {$s1_x - 0.74}]
+set xr2_x [expr {$s1_x + 0.74}]
+set bias_x0 [expr {$s1_x + 2.605}]
+set pair_slots [expr {[llength [lindex $pair1_rows 0]] + 2}]
+set xc1 [expr {2.0 + ($pair_slots - 1) / 2.0 * $pair_pitch}]
+set op_half [expr {[dict get $drive_p nf] * [pitch 0.15] / 2.0}]
+set xo [expr {1.76 + $op_half}]
+set col_b [expr {$xo + $op_half + 1.46}]
+set col_c [expr {$col_b + ([dict get $pre np] - 1) * $finger_pitch + 1.6}]
+set col_d [expr {$col_c + ([dict get $inv2 np] - 1) * $finger_pitch + 1.3}]
+set col_d_end [expr {$col_d + ([dict get $inv1 np] - 1) * $finger_pitch}]
+set pair1_end [expr {$xc1 + ($pair_slots - 1) / 2.0 * $pair_pitch + 0.75}]
+set xs [expr {max($col_d_end + 4.4, $pair1_end + 4.2)}]
+# the replica sits right of the plate that mirrors the first inverter's gate strap
+set col_r [expr {2 * $xs - $col_d_end - 0.565 + $col_d_end - $col_d + 1.035}]
+set col_r_end [expr {$col_r + ([dict get $replica np] - 1) * $finger_pitch}]
+set width [expr {max($bias_x0 + ([llength $bias_row] - 1) * $bias_pitch + 1.4, $col_r_end + 9.655)}]
+set xc2_x [expr {$width - 1.2}]
+set l2_x [expr {$xc2_x - 1.895}]
+set l3_x [expr {$l2_x - 3.72}]
+
+# rows up the cell
+set bw [dict get $bias w]
+set bl [dict get $bias l]
+set hw [dict get $hyst w]
+set sd [expr {[pitch $bl] / 2.0}]
+set vss0 0.6
+set bot0 1.5
+set top0 [expr {$bot0 + $bw}]
+set bot1 [expr {$top0 + 1.2}]
+set top1 [expr {$bot1 + $bw}]
+set vss1 [expr {$top1 + 1.1}]
+set ibd_y [expr {($top0 + $bot1) / 2.0}]
+set pw [dict get $pair1 w]
+set pl [dict get $pair1 l]
+set psd [expr {[pitch $pl] / 2.0}]
+set ba [expr {$vss1 + 1.1}]
+set ta [expr {$ba + $pw}]
+set inn_y [expr {$ta + 1.0}]
+set inp_y [expr {$ta + 1.8}]
+set bb [expr {$ta + 2.7}]
+set tb [expr {$bb + $pw}]
+set vss2 [expr {$tb + 1.1}]
+set ln_w [dict get $drive_n w]
+foreach group [list $inv1 $inv2 $pre $replica] { set ln_w [expr {max($ln_w, [dict get $group wn])}] }
+set lp_w [expr {max([dict get $drive_p w], [dict get $psrc w])}]
+foreach group [list $inv1 $inv2 $pre $replica] { set lp_w [expr {max($lp_w, [dict get $group wp])}] }
+set ln_top [expr {$vss2 + 1.1 + $ln_w}]
+set ln_pad [expr {$ln_top + 0.275}]
+set lp_bot [expr {$ln_top + 1.3}]
+set lp_pad [expr {$lp_bot - 0.325}]
+set jog_y [expr {($ln_pad + $lp_pad) / 2.0}]
+set vdd_y [expr {$lp_bot + $lp_w + 1.0}]
+set fsd [expr {[pitch 0.15] / 2.0}]
+
+# bias rows, drains on the m2 track of their net
+set drains [dict create]
+set n [llength $bias_row]
+for {set k 0} {$k < $n} {incr k} {
+    set x [expr {$bias_x0 + $k * $bias_pitch}]
+    foreach row {0 1} {
+        if {$row == 0} {
+            set unit [lindex $bias_row $k]
+        } else {
+            set unit [lindex $bias_row [expr {$n - 1 - $k}]]
+            if {$unit == "H"} { set unit Y }
+        }
+        if {$unit == "H" || $unit == "Y"} { set w $hw } else { set w $bw }
+        set name b$row$unit$k
+        if {$row == 0} {
+            set drain [expr {$x - $sd}]
+            set source [expr {$x + $sd}]
+            set rail $vss0
+            set pads [expr {$top0 + 0.275}]
+            set far [expr {$top0 - $w}]
+            set inner [expr {$far + 0.3}]
+        } else {
+            set drain [expr {$x + $sd}]
+            set source [expr {$x - $sd}]
+            set rail $vss1
+            set pads [expr {$bot1 - 0.275}]
+            set far [expr {$bot1 + $w}]
+            set inner [expr {$far - 0.3}]
+        }
+        if {$unit == "X" || $unit == "Y"} {
+            # dummy, gate and both stripes on the rail
+            if {$row == 0} {
+                dev $name $nfet $x $far bot w $w l $bl nf 1 topc 0 botc 1
+            } else {
+                dev $name $nfet $x $far top w $w l $bl nf 1 topc 1 botc 0
+            }
+            rect m1 [expr {$x - $sd - 0.115}] [expr {min($rail, $inner)}] [expr {$x + $sd + 0.115}] [expr {max($rail, $inner)}]
+            continue
+        }
+        if {$row == 0} {
+            dev $name $nfet $x $top0 top w $w l $bl nf 1 topc 1 botc 0
+        } else {
+            dev $name $nfet $x $bot1 bot w $w l $bl nf 1 topc 0 botc 1
+        }
+        m1v $source $rail $inner
+        if {$unit == "D"} {
+            m1v $drain [expr {$row == 0 ? $top0 - 0.3 : $bot1 + 0.3}] $pads
+            continue
+        }
+        set offset [dict get $bias_track $unit]
+        set y [expr {$row == 0 ? $bot0 + $offset : $top1 - $offset}]
+        v1 $drain $y
+        dict lappend drains $unit$row $drain
     }
 }
-set x1 [expr {$xc - 5 * 2.2}]
-set x11 [expr {$xc + 5 * 2.2}]
-rect m1 [expr {$x1 - 0.48}] [expr {$top + 0.16}] [expr {$x11 + 0.48}] [expr {$top + 0.39}]
-track [expr {$x1 - 0.645}] [expr {$x11 - 0.645}] [expr {$bot + 1.6}]
-track [expr {$xc - 2 * 2.2 + 0.645}] [expr {$xc + 4 * 2.2 - 0.645}] [expr {$bot + 2.8}]
-track [expr {$xc - 4 * 2.2 + 0.645}] [expr {$xc - 2 * 2.2 - 0.645}] [expr {$bot + 4.0}]
-set hsrc_x 10.0
-set ibd_x 12.2
-track [expr {$xc - 4 * 2.2 - 0.645}] $hsrc_x [expr {$bot + 5.2}]
-v2 $hsrc_x [expr {$bot + 5.2}]
-v12 $ibd_x [expr {$top + 0.275}]
-v2 $xc [expr {$bot + 1.6}]
+# gate strap of both rows
+rect m1 [expr {$bias_x0 + $bias_pitch - 0.6}] [expr {$top0 + 0.16}] [expr {$bias_x0 + ($n - 2) * $bias_pitch + 0.6}] [expr {$bot1 - 0.16}]
 
-# input pair, A is xm1 (INP, OUTN) and B is xm2 (INN, OUTP), units of two fingers
-set inn_y 20.7
-set inp_y 21.5
-set rows {{11.7 19.7 top {X B A A B X}} {22.4 30.4 bot {X A B B A X}}}
+# column of each bias net: the first pair's tail under its centre, the others
+# under the second pair
+set bias_trunk [dict create T $xc1 U $xs V [expr {$xs - 2.6}] P [expr {$xs + 2.5}] H [expr {$xs + 3.9}]]
+dict for {unit xt} $bias_trunk {
+    foreach row {0 1} {
+        if {![dict exists $drains $unit$row]} { continue }
+        set xs_row [dict get $drains $unit$row]
+        set y [expr {$row == 0 ? $bot0 + [dict get $bias_track $unit] : $top1 - [dict get $bias_track $unit]}]
+        track [tcl::mathfunc::min $xt {*}$xs_row] [tcl::mathfunc::max $xt {*}$xs_row] $y
+        v2 $xt $y
+    }
+}
+
+# rails
+set rail_x1 0.5
+foreach y [list $vss0 $vss1] { tap p $rail_x1 [expr {$width - 0.5}] $y }
+tap p $rail_x1 [expr {$l3_x - 2.6}] $vss2
+rect m1 0.25 0.3 0.7 [expr {$ln_top - 1.8}]
+
+# first stage loads and their common-mode resistor, cm at the bottom
+set s1_bot 1.3
+res xl1 $s1_x $s1_bot [dict get $load1 w] [dict get $load1 l] 2
+res xc1 $xrc1_x $s1_bot [dict get $cm1 w] [dict get $cm1 l]
+set cm1_y [expr {$s1_bot + 0.8}]
+rect m1 [expr {$xrc1_x - 0.125}] [expr {$cm1_y - 0.2}] [expr {$xr2_x + 0.45}] [expr {$cm1_y + 0.2}]
+set cm1_x [expr {$s1_x + 0.005}]
+v12 $cm1_x $cm1_y
+set ends_y [expr {[res_top $s1_bot [dict get $load1 l]] - 1.0}]
+
+# first pair, A is xm1 (INP, OUTN) and B is xm2 (INN, OUTP), one finger a unit
+set pair_rows [list \
+    [list $ba $ta top [lindex $pair1_rows 0] [expr {$ba + 1.0}] [expr {$ta - 1.6}] [expr {$ta - 0.8}]] \
+    [list $bb $tb bot [lindex $pair1_rows 1] [expr {$tb - 1.0}] [expr {$bb + 0.8}] [expr {$bb + 1.6}]]]
 set row_n 0
-foreach row $rows {
-    lassign $row bot top side units
-    set tail_y [expr {$bot + 1.6}]
-    set outn_y [expr {$bot + 5.6}]
-    set outp_y [expr {$bot + 6.8}]
-    for {set k 0} {$k < 6} {incr k} {
-        set x [expr {$xc + ($k - 2.5) * 2.6}]
+set pair_out {}
+set stubs {}
+foreach row $pair_rows {
+    lassign $row bot top side units tail_y outn_y outp_y
+    lappend pair_out $outn_y $outp_y
+    set units [list X {*}$units X]
+    set first_src {}
+    for {set k 0} {$k < $pair_slots} {incr k} {
+        set x [expr {$xc1 + ($k - ($pair_slots - 1) / 2.0) * $pair_pitch}]
         set unit [lindex $units $k]
         if {$unit == "X"} {
             # dummy, every terminal on VSS
             if {$side == "top"} {
-                dev p$row_n$k $nfet $x $bot bot w 8 l 0.6 nf 2 topc 0 botc 1
-                rect m1 [expr {$x - 1.005}] [expr {$vss2 + 0.2}] [expr {$x + 1.005}] [expr {$bot + 0.2}]
+                dev p$row_n$k $nfet $x $bot bot w $pw l $pl nf 1 topc 0 botc 1
+                rect m1 [expr {$x - $psd - 0.115}] [expr {$vss1 + 0.2}] [expr {$x + $psd + 0.115}] [expr {$bot + 0.3}]
             } else {
-                dev p$row_n$k $nfet $x $top top w 8 l 0.6 nf 2 topc 1 botc 0
-                rect m1 [expr {$x - 1.005}] [expr {$top - 0.2}] [expr {$x + 1.005}] [expr {$vss5 - 0.2}]
+                dev p$row_n$k $nfet $x $top top w $pw l $pl nf 1 topc 1 botc 0
+                rect m1 [expr {$x - $psd - 0.115}] [expr {$top - 0.3}] [expr {$x + $psd + 0.115}] [expr {$vss2 - 0.2}]
             }
             continue
         }
         if {$side == "top"} {
-            dev p$row_n$k $nfet $x $top top w 8 l 0.6 nf 2 topc 1 botc 0
+            dev p$row_n$k $nfet $x $top top w $pw l $pl nf 1 topc 1 botc 0
             set pad [expr {$top + 0.275}]
-            set stub [expr {$x + 0.445}]
+            set stub [expr {$x + 0.3}]
         } else {
-            dev p$row_n$k $nfet $x $bot bot w 8 l 0.6 nf 2 topc 0 botc 1
+            dev p$row_n$k $nfet $x $bot bot w $pw l $pl nf 1 topc 0 botc 1
             set pad [expr {$bot - 0.275}]
-            set stub [expr {$x - 0.445}]
+            set stub [expr {$x - 0.3}]
         }
-        rect m1 [expr {$x - 0.725}] [expr {$pad - 0.115}] [expr {$x + 0.725}] [expr {$pad + 0.115}]
+        # drains toward the centre of the row
+        if {$k < $pair_slots / 2} { set dir 1 } else { set dir -1 }
+        set drain [expr {$x + $dir * $psd}]
+        set source [expr {$x - $dir * $psd}]
+        rect m1 [expr {$x - 0.6}] [expr {$pad - 0.115}] [expr {$x + 0.6}] [expr {$pad + 0.115}]
         if {$unit == "A"} { set gate_y $inp_y; set out_y $outn_y } else { set gate_y $inn_y; set out_y $outp_y }
-        m1v $stub [expr {min($pad, $gate_y)}] [expr {max($pad, $gate_y)}]
+        m1v $stub $pad $gate_y
         v1 $stub $gate_y
-        v1 $x $out_y
-        v1 [expr {$x - 0.89}] $tail_y
-        v1 [expr {$x + 0.89}] $tail_y
+        v1 $drain $out_y
+        v1 $source $tail_y
+        if {$first_src == ""} { set first_src $source }
+        set last_src $source
+        set last_drain $drain
+        lappend stubs $stub
     }
-    track [expr {$xc - 1.5 * 2.6 - 0.89}] [expr {$xc + 1.5 * 2.6 + 0.89}] $tail_y
-    v2 $xc $tail_y
+    track $first_src $last_src $tail_y
+    v2 $xc1 $tail_y
+    if {$row_n == 0} { set out_end $last_drain } else { set out_end [expr {$xs + 0.45}] }
+    track $xr1_x $out_end $outn_y
+    track $xr1_x $out_end $outp_y
+    v2 $xr1_x $outn_y
+    v2 $xr2_x $outp_y
     incr row_n
 }
-track 7.6 23.4 $inn_y
-track 7.6 23.4 $inp_y
+set in_x 0.9
+set in_end [tcl::mathfunc::max {*}$stubs]
+track $in_x $in_end $inn_y
+track $in_x $in_end $inp_y
+trunk $xc1 [expr {$bot0 + [dict get $bias_track T]}] [expr {$tb - 1.0}]
 
-# pair outputs, alike in both rows
-set outp_x 6.3
-set outn_x 8.3
-track 6.0 23.3 17.3
-track 6.0 23.3 18.5
-track 2.7 28.5 28.0
-track 2.7 28.5 29.2
-foreach y {17.3 28.0} { v2 $outn_x $y }
-foreach y {18.5 29.2} { v2 $outp_x $y }
-
-# load resistors, outputs at the top end
-dev xr2 sky130_fd_pr__res_high_po_0p35 3.0 20.6 mid w 0.35 l 14
-dev xr1 sky130_fd_pr__res_high_po_0p35 5.3 20.6 mid w 0.35 l 14
-v1 3.0 29.2
-v1 5.3 28.0
-rect m1 2.875 12.45 5.425 12.75
-set mid_x 4.15
-v12 $mid_x 12.6
-
-# dout mirror, beside pair row 1
-foreach {name x} {xm6 25.9 xm6r 28.1} {
-    dev $name $nfet $x 22.4 bot w 8 l 1 nf 1 topc 0 botc 1
-    m1v [expr {$x + 0.645}] 30.1 [expr {$vss5 - 0.2}]
-    v12 [expr {$x - 0.645}] 27.0
+# pair outputs down to the loads, alike
+set out_top [lindex $pair_out 3]
+foreach x [list $xr1_x $xr2_x] {
+    v12 $x $ends_y
+    trunk $x $ends_y $out_top
 }
-rect m1 25.42 22.01 28.58 22.24
-m1v 27.455 22.1 22.4
-set cs_x 25.255
-set rep_x 27.455
 
-# small nmos row
-set nb 32.2
-dev xms3 $nlvt 5.0 [expr {$nb + 1}] top w 1 l 0.5 nf 1 topc 1 botc 0
-m1v 4.605 $vss5 33.59
-# gate on its own source
-rect m1 4.49 33.36 5.23 33.59
-v1 5.395 32.7
-track 5.395 $outp_x 32.7
-v2 $outp_x 32.7
-dev xms1 $nlvt 9.2 [expr {$nb + 1}] top w 1 l 0.5 nf 1 topc 1 botc 0
-v1 8.805 32.7
-track $outn_x 8.805 32.7
-v2 $outn_x 32.7
-v1 9.595 32.7
-m1v 9.2 33.4 34.5
-v1 9.2 34.5
-dev xms2 $nlvt 10.8 [expr {$nb + 1}] top w 1 l 0.5 nf 1 topc 1 botc 0
-v1 10.405 32.7
-track 9.595 10.405 32.7
-v2 $hsrc_x 32.7
-v12 11.195 32.7
-rect m1 10.57 33.36 [expr {$ibd_x + 0.18}] 33.59
-v12 $ibd_x 33.475
-foreach {name x} {xmo1a 15.8 xmo1b 17.4} {
-    dev $name $nfet $x [expr {$nb + 2.4}] top w 2.4 l 0.15 nf 1 topc 1 botc 0
-    rect m1 [expr {$x - 0.145}] 34.8 [expr {$x + 0.145}] [expr {$pb - 0.3}]
+# second pair (xm1, xm2) and the steering switches, mirrored about xs
+set w2 [dict get $pair2 w]
+set l2 [dict get $pair2 l]
+set nf2 [dict get $pair2 nf]
+set l_top [expr {$ba + $w2}]
+set l_pad [expr {$l_top + 0.275}]
+set tail2_y [expr {$ba + 0.5}]
+set outn2_y [expr {$ba + 1.3}]
+set outp2_y [expr {$ba + 2.1}]
+set sw_y [expr {$l_top - 0.5}]
+set hsrc_y [expr {$l_top - 1.25}]
+set pair_dx 1.3
+set gate_half [expr {($nf2 - 1) * [pitch $l2] / 2.0 + $l2 / 2.0}]
+set tail2_x 0
+foreach {name dir} {xm1 -1 xm2 1} {
+    set x [expr {$xs + $dir * $pair_dx}]
+    dev $name $nfet $x $l_top top w $w2 l $l2 nf $nf2 topc 1 botc 0
+    lassign [stripes $x $l2 $nf2 $dir] sources drains
+    foreach s $sources { v1 $s $tail2_y; set tail2_x [expr {max($tail2_x, abs($s - $xs))}] }
+    foreach d $drains { v1 $d [expr {$dir < 0 ? $outn2_y : $outp2_y}] }
+    # gate pads out to the riser beside the axis
+    set riser [expr {$xs + $dir * 0.45}]
+    rect m1 [expr {min($x - $gate_half, $riser - 0.18)}] [expr {$l_pad - 0.115}] [expr {max($x + $gate_half, $riser + 0.18)}] [expr {$l_pad + 0.135}]
+    gate_via $riser $l_pad 1
+    trunk $riser $sw_y $out_top
+    v2 $riser $sw_y
 }
-m1v 15.58 $vss5 [expr {$nb + 0.3}]
-m1v 17.62 $vss5 [expr {$nb + 0.3}]
-v1 16.02 33.4
-v1 17.18 33.4
-track 16.02 17.18 33.4
-v2 16.6 33.4
-dev xmi3 $nfet 20.6 [expr {$nb + 2}] top w 2 l 0.15 nf 1 topc 1 botc 0
-m1v 20.82 $vss5 [expr {$nb + 0.3}]
-v12 20.38 33.2
-m1v 20.6 34.4 [expr {$pb - 0.3}]
-v1 20.6 34.5
-dev xmi1 $nlvt 21.9 [expr {$nb + 1}] top w 1 l 0.15 nf 1 topc 1 botc 0
-m1v 22.12 $vss5 [expr {$nb + 0.3}]
-v12 21.68 32.7
-m1v 21.9 33.4 [expr {$pb - 0.3}]
-v1 21.9 33.9
+track [expr {$xs - $tail2_x}] [expr {$xs + $tail2_x}] $tail2_y
+v2 $xs $tail2_y
+trunk $xs [expr {$bot0 + [dict get $bias_track U]}] $tail2_y
+v2 [expr {$xs - 0.45}] [lindex $pair_out 3]
+v2 [expr {$xs + 0.45}] [lindex $pair_out 2]
 
-# pmos row
-set pg [expr {$pb - 0.32}]
-dev xm3 $pfet 4.0 $pb bot w 5 l 1 nf 4 topc 0 botc 1
-dev xm4 $pfet 10.0 $pb bot w 5 l 1 nf 4 topc 0 botc 1
-rect m1 1.585 [expr {$pg - 0.13}] 12.415 [expr {$pg + 0.13}]
-v12 $mid_x $pg
-foreach x {1.42 4.0 6.58 7.42 10.0 12.58} { m1v $x [expr {$pb + 4.5}] [expr {$vdd8 - 0.2}] }
-set load_y [expr {$pb + 1.2}]
-foreach x {2.71 5.29 8.71 11.29} { v1 $x $load_y }
-track 2.71 $outp_x $load_y
-track $outn_x 11.29 $load_y
-v2 $outp_x $load_y
-v2 $outn_x $load_y
+# switches, xms3 the dummy on OUTP, xms1 into OUTN, xms2 into cm
+set ssd [expr {[pitch [dict get $switch l]] / 2.0}]
+foreach {name dx} {xms3 -3.2 xms1 3.2 xms2 4.6} {
+    dev $name $nfet [expr {$xs + $dx}] $l_top top {*}$switch nf 1 topc 1 botc 0
+}
+set x [expr {$xs - 3.2}]
+v1 [expr {$x + $ssd}] $sw_y
+track [expr {$x + $ssd}] [expr {$xs - 0.45}] $sw_y
+rect m1 [expr {$x - $ssd - 0.135}] $vss1 [expr {$x - $ssd + 0.115}] [expr {$l_pad + 0.115}]
+rect m1 [expr {$x - $ssd - 0.135}] [expr {$l_pad - 0.115}] [expr {$x + 0.145}] [expr {$l_pad + 0.115}]
+set x [expr {$xs + 3.2}]
+v1 [expr {$x - $ssd}] $sw_y
+track [expr {$xs + 0.45}] [expr {$x - $ssd}] $sw_y
+m1v [expr {$x + $ssd}] $hsrc_y [expr {$sw_y + 0.2}]
+gate_via $x $l_pad 1
+set x [expr {$xs + 4.6}]
+m1v [expr {$x - $ssd}] $hsrc_y [expr {$sw_y + 0.2}]
+m1h [expr {$xs + 3.2 + $ssd - 0.115}] [expr {$x - $ssd + 0.115}] $hsrc_y
+v12 [expr {$xs + 3.9}] $hsrc_y
+trunk [expr {$xs + 3.9}] [expr {$bot0 + [dict get $bias_track H]}] $hsrc_y
+gate_via $x $l_pad 1
+set cm1_riser [expr {$x + $ssd}]
+v12 $cm1_riser $sw_y
+trunk $cm1_riser $vss1 $sw_y
+v2 $cm1_riser $vss1
+track $cm1_x $cm1_riser $vss1
+v2 $cm1_x $vss1
+trunk $cm1_x $cm1_y $vss1
+
+# differential to single-ended pair, xm4 on outn and xm3 on outp
+set w3 [dict get $dse w]
+set l3 [dict get $dse l]
+set nf3 [dict get $dse nf]
+set u_bot [expr {$tb - $w3}]
+set u_pad [expr {$u_bot - 0.275}]
+set tail3_y [expr {$u_bot + 0.8}]
+set xa_y [expr {$tb - 1.6}]
+set xb_y [expr {$tb - 2.4}]
+set gate_half [expr {($nf3 - 1) * [pitch $l3] / 2.0 + $l3 / 2.0}]
+set tail3_x 0
+foreach {name dir} {xm4 -1 xm3 1} {
+    set x [expr {$xs + $dir * $pair_dx}]
+    dev $name $dse_type $x $u_bot bot w $w3 l $l3 nf $nf3 topc 0 botc 1
+    lassign [stripes $x $l3 $nf3 $dir] sources drains
+    foreach s $sources { v1 $s $tail3_y; set tail3_x [expr {max($tail3_x, $dir * ($s - $xs))}] }
+    foreach d $drains { v1 $d [expr {$dir < 0 ? $xa_y : $xb_y}] }
+    set riser [expr {$xs + $dir * 1.8}]
+    rect m1 [expr {min($x - $gate_half, $riser - 0.18)}] [expr {$u_pad - 0.135}] [expr {max($x + $gate_half, $riser + 0.18)}] [expr {$u_pad + 0.115}]
+    gate_via $riser $u_pad -1
+    trunk $riser $outn2_y $u_pad
+    if {$dir < 0} { v2 $riser $outn2_y } else { v2 $riser $outp2_y }
+}
+track [expr {$xs - 2.6}] [expr {$xs + $tail3_x}] $tail3_y
+trunk [expr {$xs - 2.6}] [expr {$bot0 + [dict get $bias_track V]}] $tail3_y
+v2 [expr {$xs - 2.6}] $tail3_y
+
+# second stage loads with outputs at the bottom; third stage loads with ref at the top
+set l2_bot [expr {$ba + 0.2}]
+set l3_bot [expr {$vss1 + 0.7}]
+res xl2 $l2_x $l2_bot [dict get $load2 w] [dict get $load2 l] 2
+res xl3 $l3_x $l3_bot [dict get $load3 w] [dict get $load3 l] 2
+set l2_top [res_top $l2_bot [dict get $load2 l]]
+set xc2_bot [expr {$l2_top - [dict get $cm2 l] - 4.16}]
+res xc2 $xc2_x $xc2_bot [dict get $cm2 w] [dict get $cm2 l]
+set cm2_y [expr {$l2_top - 1.0}]
+rect m1 [expr {$l2_x - 1.19}] [expr {$cm2_y - 0.2}] [expr {$xc2_x + 0.125}] [expr {$cm2_y + 0.2}]
+set ref_y [expr {[res_top $l3_bot [dict get $load3 l]] - 1.0}]
+rect m1 [expr {$l3_x - 1.19}] [expr {$ref_y - 0.2}] [expr {$l3_x + 1.19}] [expr {$ref_y + 0.2}]
+
+set out2_x1 [expr {$xs - 1.8}]
+set out2_x2 [expr {$l2_x + 0.74}]
+track $out2_x1 $out2_x2 $outn2_y
+track $out2_x1 $out2_x2 $outp2_y
+v1 [expr {$l2_x - 0.74}] $outn2_y
+v1 [expr {$l2_x + 0.74}] $outp2_y
+
+set xb_x [expr {$l3_x + 0.74}]
+set d_y [expr {$l3_bot + 0.4}]
+track $out2_x1 $xb_x $xa_y
+track $out2_x1 $xb_x $xb_y
+foreach {x y} [list [expr {$l3_x - 0.74}] $xa_y $xb_x $xb_y] {
+    v12 $x $d_y
+    trunk $x $d_y $xa_y
+    v2 $x $y
+}
+
+# an inverter column of nf1 fingers from x0, nmos under pmos with the gates joined
+# between the rows and the drains on the side dir; returns the strap's free end
+proc column {name x0 group dir} {
+    global nfet pfet ln_top ln_pad lp_bot lp_pad vss2 vdd_y fsd finger_pitch
+    set wn [dict get $group wn]
+    set wp [dict get $group wp]
+    set nn [dict get $group nn]
+    set np [dict get $group np]
+    set count [expr {max($nn, $np)}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$x0 + $k * $finger_pitch}]
+        if {$k < $nn} {
+            dev ${name}n$k $nfet $x $ln_top top w $wn l 0.15 nf 1 topc 1 botc 0
+            m1v [expr {$x - $dir * $fsd}] [expr {$vss2 + 0.2}] [expr {$ln_top - $wn + 0.2}]
+            v1 [expr {$x + $dir * $fsd}] [expr {$ln_top - 0.2}]
+        }
+        if {$k < $np} {
+            dev ${name}p$k $pfet $x $lp_bot bot w $wp l 0.15 nf 1 topc 0 botc 1
+            m1v [expr {$x - $dir * $fsd}] [expr {$lp_bot + $wp - 0.2}] [expr {$vdd_y - 0.2}]
+            v1 [expr {$x + $dir * $fsd}] [expr {$lp_bot + 0.25}]
+        }
+        if {$k < $nn && $k < $np} {
+            m2v [expr {$x + $dir * $fsd}] [expr {$ln_top - 0.35}] [expr {$lp_bot + 0.4}]
+        }
+    }
+    set x_end [expr {$x0 + ($count - 1) * $finger_pitch}]
+    if {$nn > 1} { track [expr {$x0 + $dir * $fsd}] [expr {$x0 + ($nn - 1) * $finger_pitch + $dir * $fsd}] [expr {$ln_top - 0.2}] }
+    if {$np > 1} { track [expr {$x0 + $dir * $fsd}] [expr {$x0 + ($np - 1) * $finger_pitch + $dir * $fsd}] [expr {$lp_bot + 0.25}] }
+    rect m1 [expr {$x0 - 0.145}] [expr {$ln_pad - 0.115}] [expr {$x_end + 0.745}] [expr {$lp_pad + 0.115}]
+    return [expr {$x_end + 0.565}]
+}
+
+# predriver and inverters, outputs to the left
+set en_y [expr {$ln_top - 2.2}]
+set enb_y [expr {$ln_top - 1.2}]
+set en_strap [column xpre $col_b $pre -1]
+set enb_strap [column xinv2 $col_c $inv2 -1]
+set xa_strap [column xinv1 $col_d $inv1 -1]
+
+# ENB: drains of the first inverter, gates of the second and of xms2
+set enb_drain [expr {$col_d - $fsd}]
+m2v $enb_drain $enb_y [expr {$ln_top - 0.35}]
+track $enb_strap [expr {$xs + 4.6}] $enb_y
+m2v $enb_strap $enb_y $jog_y
+v1 $enb_strap $jog_y
+v2 [expr {$xs + 4.6}] $enb_y
+trunk [expr {$xs + 4.6}] $l_pad $enb_y
+
+# EN: drains of the second inverter, gates of the predriver and of xms1
+set en_drain [expr {$col_c - $fsd}]
+m2v $en_drain $en_y [expr {$ln_top - 0.35}]
+track $en_drain [expr {$xs + 3.2}] $en_y
+track $en_strap $en_drain $jog_y
+v1 $en_strap $jog_y
+v2 [expr {$xs + 3.2}] $en_y
+trunk [expr {$xs + 3.2}] $l_pad $en_y
+
+# xa into the first inverter. xb gets a plate of the same size at the mirrored
+# place to keep the two outputs' capacitances equal.
+track $xa_strap [expr {$xs - 1.8}] $jog_y
+v1 $xa_strap $jog_y
+v2 [expr {$xs - 1.8}] $jog_y
+set xb_strap [expr {2 * $xs - $xa_strap}]
+track [expr {$xs + 1.8}] $xb_strap $jog_y
+v1 $xb_strap $jog_y
+v2 [expr {$xs + 1.8}] $jog_y
+set plate_end [expr {$xb_strap + $col_d_end - $col_d + 0.71}]
+rect m1 [expr {$xb_strap - 0.18}] [expr {$ln_pad - 0.115}] $plate_end [expr {$lp_pad + 0.115}]
+rect m1 [expr {$xb_strap - 0.18}] [expr {$en_y - 0.3}] [expr {$plate_end - 0.35}] $ln_pad
 
 # driver, at l 0.15 the kit alternates the gate contacts, so both sides are strapped
-dev xmo2 $pfet 16.6 [expr {$pb + 1.5}] mid w 3 l 0.15 nf 12
-set gt [expr {$pb + 3.32}]
-rect m1 13.0 [expr {$pg - 0.13}] 19.58 [expr {$pg + 0.13}]
-rect m1 13.0 [expr {$gt - 0.115}] 19.385 [expr {$gt + 0.115}]
-rect m1 13.0 [expr {$pg - 0.13}] 13.23 [expr {$gt + 0.115}]
-set hit_y [expr {$pb + 1.0}]
-set vdd_y [expr {$pb + 2.2}]
-for {set i 0} {$i <= 12} {incr i} {
-    set x [expr {16.6 + ($i - 6) * 0.48}]
-    if {$i % 2} { v1 $x $hit_y } else { v1 $x $vdd_y }
-}
-track 14.2 19.0 $hit_y
-track 13.72 19.48 $vdd_y
-foreach x {13.72 19.48} {
-    rect m2 [expr {$x - 0.13}] $vdd_y [expr {$x + 0.13}] $vdd8
-    v1 $x $vdd8
-}
-v1 19.4 $pg
-track 19.4 20.38 $pg
-v2 20.38 $pg
+set nf_n [dict get $drive_n nf]
+set nf_p [dict get $drive_p nf]
+set wo_n [dict get $drive_n w]
+set wo_p [dict get $drive_p w]
+dev xmo1 $nfet $xo $ln_top top w $wo_n l 0.15 nf $nf_n topc 1 botc 0
+dev xmo2 $pfet $xo $lp_bot bot w $wo_p l 0.15 nf $nf_p topc 0 botc 1
+set on_half [expr {$nf_n * $fsd}]
+set join_x [expr {$xo - $op_half - 0.65}]
+rect m1 $join_x [expr {$ln_pad - 0.115}] [expr {$xo + $op_half + 0.745}] [expr {$lp_pad + 0.115}]
+set on_bot [expr {$ln_top - $wo_n - 0.275}]
+set op_top [expr {$lp_bot + $wo_p + 0.325}]
+rect m1 $join_x [expr {$on_bot - 0.115}] [expr {$xo + $on_half + 0.145}] [expr {$on_bot + 0.115}]
+rect m1 $join_x [expr {$op_top - 0.115}] [expr {$xo + $op_half + 0.145}] [expr {$op_top + 0.115}]
+rect m1 $join_x [expr {$on_bot - 0.115}] [expr {$join_x + 0.23}] [expr {$op_top + 0.115}]
 
-dev xmi4 $pfet 20.6 $pb bot w 4 l 0.15 nf 1 topc 0 botc 1
-m1v 20.82 [expr {$pb + 3.5}] [expr {$vdd8 - 0.2}]
-v12 20.38 [expr {$pb + 2}]
-dev xmi2 $pfet 21.9 $pb bot w 1 l 0.15 nf 1 topc 0 botc 1
-m1v 22.12 [expr {$pb + 0.7}] [expr {$vdd8 - 0.2}]
-v12 21.68 [expr {$pb + 0.5}]
-dev xm5 $pfet 25.9 $pb bot w 4 l 0.5 nf 1 topc 0 botc 1
-dev xm5r $pfet 28.1 $pb bot w 4 l 0.5 nf 1 topc 0 botc 1
-m1v 26.295 [expr {$pb + 3.5}] [expr {$vdd8 - 0.2}]
-m1v 28.495 [expr {$pb + 3.5}] [expr {$vdd8 - 0.2}]
-v12 25.9 $pg
-v12 28.1 $pg
-set jog_y [expr {$pb + 1.6}]
-v2 $cs_x $jog_y
-track $cs_x 25.505 $jog_y
-v1 25.505 $jog_y
-v2 $rep_x $jog_y
-track $rep_x 27.705 $jog_y
-v1 27.705 $jog_y
+# drv: predriver drains to the driver gates
+set drv_x [expr {$col_b - $fsd}]
+set drv_strap [expr {$xo + $op_half + 0.565}]
+track $drv_strap $drv_x $jog_y
+v1 $drv_strap $jog_y
+m2v $drv_x [expr {$lp_bot + 0.25}] $jog_y
 
-# nets across rows
-track 9.2 21.68 34.5
-v2 21.68 34.5
-track 21.9 $cs_x 33.9
-v2 $cs_x 33.9
-v2 25.9 29.2
-v2 28.1 28.0
-trunk $xc 3.1 24.0
-trunk $hsrc_x 6.7 32.7
-trunk $ibd_x 9.775 33.475
-trunk $mid_x 12.6 $pg
-trunk $outp_x 18.5 $load_y
-trunk $outn_x 17.3 $load_y
-trunk $cs_x 27.0 $jog_y
-trunk $rep_x 27.0 $jog_y
-trunk 25.9 29.2 $pg
-trunk 28.1 28.0 $pg
-trunk 11.195 32.7 $vdd8
-v12 11.195 $vdd8
-trunk 16.6 33.4 $hit_y
-v2 16.6 $hit_y
-trunk 20.38 33.2 [expr {$pb + 2}]
-trunk 21.68 32.7 [expr {$pb + 0.5}]
+set on_vss [expr {$ln_top - 2.1}]
+set on_hit [expr {$ln_top - 0.9}]
+for {set i 0} {$i <= $nf_n} {incr i} {
+    set x [expr {$xo - $on_half + $i * 2 * $fsd}]
+    if {$i % 2} { v1 $x $on_hit } else { v1 $x $on_vss }
+}
+track [expr {$xo - $on_half + 2 * $fsd}] [expr {$xo + $on_half - 2 * $fsd}] $on_hit
+track 0.475 [expr {$xo + $on_half}] $on_vss
+v1 0.475 $on_vss
+set op_hit [expr {$lp_bot + 1.0}]
+set op_vdd [expr {$lp_bot + 2.2}]
+for {set i 0} {$i <= $nf_p} {incr i} {
+    set x [expr {$xo - $op_half + $i * 2 * $fsd}]
+    if {$i % 2} { v1 $x $op_hit } else { v1 $x $op_vdd }
+}
+track [expr {$xo - $op_half + 2 * $fsd}] [expr {$xo + $op_half - 2 * $fsd}] $op_hit
+track [expr {$xo - $op_half}] [expr {$xo + $op_half}] $op_vdd
+foreach x [list [expr {$xo - $op_half}] [expr {$xo + $op_half}]] {
+    m2v $x $op_vdd $vdd_y
+    v1 $x $vdd_y
+}
+set hit_x [expr {$xo + $fsd}]
+v2 $hit_x $on_hit
+v2 $hit_x $op_hit
+trunk $hit_x $on_hit $op_hit
+
+# pmos sources of the third stage, xm6 on xa, xm5 the diode, xm7 on xb
+set pw3 [dict get $psrc w]
+set pl3 [dict get $psrc l]
+set psd3 [expr {[pitch $pl3] / 2.0}]
+foreach {name dx} {xm6 -2.2 xm5 0 xm7 2.2} {
+    dev $name $plvt [expr {$xs + $dx}] $lp_bot bot w $pw3 l $pl3 nf 1 topc 0 botc 1
+}
+rect m1 [expr {$xs - 2.8}] [expr {$lp_pad - 0.115}] [expr {$xs + 2.8}] [expr {$lp_pad + 0.115}]
+foreach x [list [expr {$xs - 2.2 - $psd3}] [expr {$xs + $psd3}] [expr {$xs + 2.2 + $psd3}]] {
+    m1v $x [expr {$lp_bot + $pw3 - 0.3}] [expr {$vdd_y - 0.2}]
+}
+m1v [expr {$xs - $psd3}] $lp_pad [expr {$lp_bot + 0.3}]
+set src_y [expr {$lp_bot + 0.35}]
+v1 [expr {$xs - 2.2 + $psd3}] $src_y
+v1 [expr {$xs + 2.2 - $psd3}] $src_y
+track [expr {$xs - 1.8}] [expr {$xs - 2.2 + $psd3}] $src_y
+track [expr {$xs + 1.8}] [expr {$xs + 2.2 - $psd3}] $src_y
+foreach x [list [expr {$xs - 1.8}] [expr {$xs + 1.8}]] {
+    v2 $x $src_y
+    trunk $x $xb_y $src_y
+}
+v2 [expr {$xs - 1.8}] $xa_y
+v2 [expr {$xs + 1.8}] $xb_y
+
+# pbias up from the bias rows, over to the diode's gate between the xa and xb jogs
+set p_jog [expr {$vss2 + 1.0}]
+trunk [expr {$xs + 2.5}] [expr {$bot0 + [dict get $bias_track P]}] $p_jog
+v2 [expr {$xs + 2.5}] $p_jog
+track $xs [expr {$xs + 2.5}] $p_jog
+v2 $xs $p_jog
+trunk $xs $p_jog $lp_pad
+gate_via $xs $lp_pad -1
+
+# replica of the first inverter on ref, gates and drains joined
+set ref_strap [column xrep $col_r $replica 1]
+for {set k 0} {$k < [dict get $replica nn]} {incr k} { v1 [expr {$col_r + $k * $finger_pitch + $fsd}] $jog_y }
+# ref climbs on metal3 past the supply rail to the top of the loads
+set ref_x [expr {$ref_strap + 0.18}]
+set ref_via [expr {$vdd_y - 1.0}]
+m1v $ref_x $jog_y [expr {$ref_via + 0.13}]
+v12 $ref_x $ref_via
+trunk $ref_x $ref_via $ref_y
+v2 $ref_x $ref_y
+track $ref_x [expr {$l3_x - 0.74}] $ref_y
+v1 [expr {$l3_x - 0.74}] $ref_y
+
+# supply rail, n-well, and vdd to both common-mode resistors
+set well_x2 [expr {$col_r_end + 1.0}]
+tap n 1.0 [expr {$well_x2 - 0.4}] $vdd_y
+rect nwell 0.7 [expr {$ln_top + 0.6}] $well_x2 [expr {$vdd_y + 0.6}]
+set xc1_end [expr {[res_top $s1_bot [dict get $cm1 l]] - 1.0}]
+v12 $xrc1_x $xc1_end
+v12 $xrc1_x $vdd_y
+trunk $xrc1_x $xc1_end $vdd_y
+set xc2_end [expr {$xc2_bot + 1.0}]
+v12 $xc2_x $xc2_end
+trunk $xc2_x $xc2_end $vdd_y
+v2 $xc2_x $vdd_y
+track [expr {$well_x2 - 0.6}] $xc2_x $vdd_y
+v1 [expr {$well_x2 - 0.6}] $vdd_y
 
 # ports
 proc port {name layer x y} {
     box [q $x]um [q $y]um [q $x]um [q $y]um
     label $name c $layer
 }
-port INP metal2 8.0 $inp_y
-port INN metal2 8.0 $inn_y
-port HIT metal2 17.6 $hit_y
-port IBD metal1 $xc 9.775
-port VDD metal1 1.0 $vdd8
-port VSS metal1 0.55 $vss0
+port INP metal2 $in_x $inp_y
+port INN metal2 $in_x $inn_y
+port HIT metal2 $xo $op_hit
+port IBD metal1 [expr {$bias_x0 + 2 * $bias_pitch}] $ibd_y
+port VDD metal1 2.0 $vdd_y
+port VSS metal1 2.0 $vss0
 
 select top cell
 gds write disc.gds
