@@ -20,7 +20,7 @@ xr2 OUTP cm VSS sky130_fd_pr__res_high_po w=1 l=11
 
 * The shared resistor carries the tail and the hysteresis current, so it moves only the
 * common mode, down to where the second pair keeps its tail in saturation at 1.62 V.
-xrc VDD cm VSS sky130_fd_pr__res_high_po w=0.35 l=4
+xrc VDD cm VSS sky130_fd_pr__res_high_po w=0.35 l=5.2
 
 * hysteresis current, 3/8 of a unit
 xmh hsrc IBD VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

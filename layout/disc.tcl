@@ -113,19 +113,15 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set bias {w 8 l 1}
 set hyst {w 6 l 1}
 set pair1 {w 6 l 0.9}
-set pair2 {w 4 l 0.5 nf 2}
-set dse {w 8 l 0.5 nf 2}
-set dse_type $nfet
-set psrc {w 4 l 1}
+set dse {w 6 l 0.5 nf 1}
+set mirror {w 4 l 0.5 nf 2}
 set switch {w 1 l 0.15}
 set load1 {w 1 l 11}
-set cm1 {w 0.35 l 4}
-set load2 {w 1 l 33}
-set cm2 {w 0.35 l 17}
-set load3 {w 1 l 33}
+set cm1 {w 0.35 l 5.2}
+set load3 {w 1 l 20}
 
-# mirror units of two fingers: tails of the three pairs (T U V) and the pmos source (P)
-set units {T 8 U 3 V 2 P 1}
+# mirror units of two fingers: tails of the first pair (T) and of the single-ended stage (S)
+set units {T 8 S 4}
 
 # first pair fingers, lower and upper row, A for xm1 and B for xm2
 set pair1_rows {{B A A B} {A B B A}}
@@ -171,7 +167,7 @@ proc bias_order {units} {
     return $order
 }
 set bias_row [bias_order $units]
-set bias_track {T 1.0 U 2.4 V 3.8 P 5.2 H 6.6}
+set bias_track {T 1.0 S 2.4 H 6.6}
 
 # columns across the cell
 set xrc1_x 1.1
@@ -188,14 +184,11 @@ set col_c [expr {$col_b + ([dict get $pre np] - 1) * $finger_pitch + 1.6}]
 set col_d [expr {$col_c + ([dict get $inv2 np] - 1) * $finger_pitch + 1.3}]
 set col_d_end [expr {$col_d + ([dict get $inv1 np] - 1) * $finger_pitch}]
 set pair1_end [expr {$xc1 + ($pair_slots - 1) / 2.0 * $pair_pitch + 0.75}]
-set xs [expr {max($col_d_end + 4.4, $pair1_end + 4.2)}]
-# the replica sits right of the plate that mirrors the first inverter's gate strap
-set col_r [expr {2 * $xs - $col_d_end - 0.565 + $col_d_end - $col_d + 1.035}]
+set xs [expr {max($col_d_end + 3.0, $pair1_end + 4.2)}]
+set col_r [expr {$xs + 3.0}]
 set col_r_end [expr {$col_r + ([dict get $replica np] - 1) * $finger_pitch}]
-set width [expr {max($bias_x0 + ([llength $bias_row] - 1) * $bias_pitch + 1.4, $col_r_end + 9.655)}]
-set xc2_x [expr {$width - 1.2}]
-set l2_x [expr {$xc2_x - 1.895}]
-set l3_x [expr {$l2_x - 3.72}]
+set width [expr {max($bias_x0 + ([llength $bias_row] - 1) * $bias_pitch + 1.4, $col_r_end + 3.3)}]
+set l3_x [expr {$width - 1.2}]
 
 # rows up the cell
 set bw [dict get $bias w]
@@ -221,7 +214,7 @@ set tb [expr {$bb + $pw}]
 set vss2 [expr {$tb + 1.1}]
 set ln_w [dict get $drive_n w]
 foreach group [list $inv1 $inv2 $pre $replica] { set ln_w [expr {max($ln_w, [dict get $group wn])}] }
-set lp_w [expr {max([dict get $drive_p w], [dict get $psrc w])}]
+set lp_w [expr {max([dict get $drive_p w], [dict get $mirror w])}]
 foreach group [list $inv1 $inv2 $pre $replica] { set lp_w [expr {max($lp_w, [dict get $group wp])}] }
 set ln_top [expr {$vss2 + 1.1 + $ln_w}]
 set ln_pad [expr {$ln_top + 0.275}]
@@ -290,8 +283,8 @@ for {set k 0} {$k < $n} {incr k} {
 rect m1 [expr {$bias_x0 + $bias_pitch - 0.6}] [expr {$top0 + 0.16}] [expr {$bias_x0 + ($n - 2) * $bias_pitch + 0.6}] [expr {$bot1 - 0.16}]
 
 # column of each bias net: the first pair's tail under its centre, the others
-# under the second pair
-set bias_trunk [dict create T $xc1 U $xs V [expr {$xs - 2.6}] P [expr {$xs + 2.5}] H [expr {$xs + 3.9}]]
+# under the single-ended stage
+set bias_trunk [dict create T $xc1 S $xs H [expr {$xs + 3.9}]]
 dict for {unit xt} $bias_trunk {
     foreach row {0 1} {
         if {![dict exists $drains $unit$row]} { continue }
@@ -305,7 +298,7 @@ dict for {unit xt} $bias_trunk {
 # rails
 set rail_x1 0.5
 foreach y [list $vss0 $vss1] { tap p $rail_x1 [expr {$width - 0.5}] $y }
-tap p $rail_x1 [expr {$l3_x - 2.6}] $vss2
+tap p $rail_x1 [expr {$l3_x - 1.5}] $vss2
 rect m1 0.25 0.3 0.7 [expr {$ln_top - 1.8}]
 
 # first stage loads and their common-mode resistor, cm at the bottom
@@ -390,26 +383,27 @@ foreach x [list $xr1_x $xr2_x] {
     trunk $x $ends_y $out_top
 }
 
-# second pair (xm1, xm2) and the steering switches, mirrored about xs
-set w2 [dict get $pair2 w]
-set l2 [dict get $pair2 l]
-set nf2 [dict get $pair2 nf]
-set l_top [expr {$ba + $w2}]
+# pair of the single-ended stage (xm3 on OUTP, xm4 on OUTN) and the steering
+# switches, mirrored about xs
+set w3 [dict get $dse w]
+set l3 [dict get $dse l]
+set nf3 [dict get $dse nf]
+set l_top [expr {$ba + $w3}]
 set l_pad [expr {$l_top + 0.275}]
-set tail2_y [expr {$ba + 0.5}]
-set outn2_y [expr {$ba + 1.3}]
-set outp2_y [expr {$ba + 2.1}]
+set tail3_y [expr {$ba + 0.5}]
+set xa_y [expr {$ba + 1.3}]
+set xb_y [expr {$ba + 2.1}]
 set sw_y [expr {$l_top - 0.5}]
 set hsrc_y [expr {$l_top - 1.25}]
-set pair_dx 1.3
-set gate_half [expr {($nf2 - 1) * [pitch $l2] / 2.0 + $l2 / 2.0}]
-set tail2_x 0
-foreach {name dir} {xm1 -1 xm2 1} {
+set pair_dx [expr {max(1.0, $nf3 * [pitch $l3] / 2.0 + 0.4)}]
+set gate_half [expr {($nf3 - 1) * [pitch $l3] / 2.0 + $l3 / 2.0}]
+set tail3_x 0
+foreach {name dir} {xm3 -1 xm4 1} {
     set x [expr {$xs + $dir * $pair_dx}]
-    dev $name $nfet $x $l_top top w $w2 l $l2 nf $nf2 topc 1 botc 0
-    lassign [stripes $x $l2 $nf2 $dir] sources drains
-    foreach s $sources { v1 $s $tail2_y; set tail2_x [expr {max($tail2_x, abs($s - $xs))}] }
-    foreach d $drains { v1 $d [expr {$dir < 0 ? $outn2_y : $outp2_y}] }
+    dev $name $nfet $x $l_top top w $w3 l $l3 nf $nf3 topc 1 botc 0
+    lassign [stripes $x $l3 $nf3 $dir] sources drains
+    foreach s $sources { v1 $s $tail3_y; set tail3_x [expr {max($tail3_x, abs($s - $xs))}] }
+    foreach d $drains { v1 $d [expr {$dir < 0 ? $xb_y : $xa_y}] }
     # gate pads out to the riser beside the axis
     set riser [expr {$xs + $dir * 0.45}]
     rect m1 [expr {min($x - $gate_half, $riser - 0.18)}] [expr {$l_pad - 0.115}] [expr {max($x + $gate_half, $riser + 0.18)}] [expr {$l_pad + 0.135}]
@@ -417,9 +411,9 @@ foreach {name dir} {xm1 -1 xm2 1} {
     trunk $riser $sw_y $out_top
     v2 $riser $sw_y
 }
-track [expr {$xs - $tail2_x}] [expr {$xs + $tail2_x}] $tail2_y
-v2 $xs $tail2_y
-trunk $xs [expr {$bot0 + [dict get $bias_track U]}] $tail2_y
+track [expr {$xs - $tail3_x}] [expr {$xs + $tail3_x}] $tail3_y
+v2 $xs $tail3_y
+trunk $xs [expr {$bot0 + [dict get $bias_track S]}] $tail3_y
 v2 [expr {$xs - 0.45}] [lindex $pair_out 3]
 v2 [expr {$xs + 0.45}] [lindex $pair_out 2]
 
@@ -452,62 +446,20 @@ track $cm1_x $cm1_riser $vss1
 v2 $cm1_x $vss1
 trunk $cm1_x $cm1_y $vss1
 
-# differential to single-ended pair, xm4 on outn and xm3 on outp
-set w3 [dict get $dse w]
-set l3 [dict get $dse l]
-set nf3 [dict get $dse nf]
-set u_bot [expr {$tb - $w3}]
-set u_pad [expr {$u_bot - 0.275}]
-set tail3_y [expr {$u_bot + 0.8}]
-set xa_y [expr {$tb - 1.6}]
-set xb_y [expr {$tb - 2.4}]
-set gate_half [expr {($nf3 - 1) * [pitch $l3] / 2.0 + $l3 / 2.0}]
-set tail3_x 0
-foreach {name dir} {xm4 -1 xm3 1} {
-    set x [expr {$xs + $dir * $pair_dx}]
-    dev $name $dse_type $x $u_bot bot w $w3 l $l3 nf $nf3 topc 0 botc 1
-    lassign [stripes $x $l3 $nf3 $dir] sources drains
-    foreach s $sources { v1 $s $tail3_y; set tail3_x [expr {max($tail3_x, $dir * ($s - $xs))}] }
-    foreach d $drains { v1 $d [expr {$dir < 0 ? $xa_y : $xb_y}] }
-    set riser [expr {$xs + $dir * 1.8}]
-    rect m1 [expr {min($x - $gate_half, $riser - 0.18)}] [expr {$u_pad - 0.135}] [expr {max($x + $gate_half, $riser + 0.18)}] [expr {$u_pad + 0.115}]
-    gate_via $riser $u_pad -1
-    trunk $riser $outn2_y $u_pad
-    if {$dir < 0} { v2 $riser $outn2_y } else { v2 $riser $outp2_y }
-}
-track [expr {$xs - 2.6}] [expr {$xs + $tail3_x}] $tail3_y
-trunk [expr {$xs - 2.6}] [expr {$bot0 + [dict get $bias_track V]}] $tail3_y
-v2 [expr {$xs - 2.6}] $tail3_y
-
-# second stage loads with outputs at the bottom; third stage loads with ref at the top
-set l2_bot [expr {$ba + 0.2}]
+# load of xa to ref, xa at the bottom next to the pair and ref at the top next to
+# the replica
 set l3_bot [expr {$vss1 + 0.7}]
-res xl2 $l2_x $l2_bot [dict get $load2 w] [dict get $load2 l] 2
-res xl3 $l3_x $l3_bot [dict get $load3 w] [dict get $load3 l] 2
-set l2_top [res_top $l2_bot [dict get $load2 l]]
-set xc2_bot [expr {$l2_top - [dict get $cm2 l] - 4.16}]
-res xc2 $xc2_x $xc2_bot [dict get $cm2 w] [dict get $cm2 l]
-set cm2_y [expr {$l2_top - 1.0}]
-rect m1 [expr {$l2_x - 1.19}] [expr {$cm2_y - 0.2}] [expr {$xc2_x + 0.125}] [expr {$cm2_y + 0.2}]
+res xl3 $l3_x $l3_bot [dict get $load3 w] [dict get $load3 l]
 set ref_y [expr {[res_top $l3_bot [dict get $load3 l]] - 1.0}]
-rect m1 [expr {$l3_x - 1.19}] [expr {$ref_y - 0.2}] [expr {$l3_x + 1.19}] [expr {$ref_y + 0.2}]
 
-set out2_x1 [expr {$xs - 1.8}]
-set out2_x2 [expr {$l2_x + 0.74}]
-track $out2_x1 $out2_x2 $outn2_y
-track $out2_x1 $out2_x2 $outp2_y
-v1 [expr {$l2_x - 0.74}] $outn2_y
-v1 [expr {$l2_x + 0.74}] $outp2_y
-
-set xb_x [expr {$l3_x + 0.74}]
-set d_y [expr {$l3_bot + 0.4}]
-track $out2_x1 $xb_x $xa_y
-track $out2_x1 $xb_x $xb_y
-foreach {x y} [list [expr {$l3_x - 0.74}] $xa_y $xb_x $xb_y] {
-    v12 $x $d_y
-    trunk $x $d_y $xa_y
-    v2 $x $y
-}
+# xa and xb out to their risers beside the pair, alike; xa on to the load
+set xab_x1 [expr {$xs - 1.8}]
+set xab_x2 [expr {$xs + 1.8}]
+track $xab_x1 $xab_x2 $xb_y
+track $xab_x1 $l3_x $xa_y
+v1 $l3_x $xa_y
+v2 $xab_x1 $xb_y
+v2 $xab_x2 $xa_y
 
 # an inverter column of nf1 fingers from x0, nmos under pmos with the gates joined
 # between the rows and the drains on the side dir; returns the strap's free end
@@ -566,18 +518,10 @@ v1 $en_strap $jog_y
 v2 [expr {$xs + 3.2}] $en_y
 trunk [expr {$xs + 3.2}] $l_pad $en_y
 
-# xa into the first inverter. xb gets a plate of the same size at the mirrored
-# place to keep the two outputs' capacitances equal.
-track $xa_strap [expr {$xs - 1.8}] $jog_y
+# xa into the first inverter
+track $xa_strap $xab_x2 $jog_y
 v1 $xa_strap $jog_y
-v2 [expr {$xs - 1.8}] $jog_y
-set xb_strap [expr {2 * $xs - $xa_strap}]
-track [expr {$xs + 1.8}] $xb_strap $jog_y
-v1 $xb_strap $jog_y
-v2 [expr {$xs + 1.8}] $jog_y
-set plate_end [expr {$xb_strap + $col_d_end - $col_d + 0.71}]
-rect m1 [expr {$xb_strap - 0.18}] [expr {$ln_pad - 0.115}] $plate_end [expr {$lp_pad + 0.115}]
-rect m1 [expr {$xb_strap - 0.18}] [expr {$en_y - 0.3}] [expr {$plate_end - 0.35}] $ln_pad
+v2 $xab_x2 $jog_y
 
 # driver, at l 0.15 the kit alternates the gate contacts, so both sides are strapped
 set nf_n [dict get $drive_n nf]
@@ -628,53 +572,36 @@ v2 $hit_x $on_hit
 v2 $hit_x $op_hit
 trunk $hit_x $on_hit $op_hit
 
-# pmos sources of the third stage, xm6 on xa, xm5 the diode, xm7 on xb
-set pw3 [dict get $psrc w]
-set pl3 [dict get $psrc l]
-set psd3 [expr {[pitch $pl3] / 2.0}]
-foreach {name dx} {xm6 -2.2 xm5 0 xm7 2.2} {
-    dev $name $plvt [expr {$xs + $dx}] $lp_bot bot w $pw3 l $pl3 nf 1 topc 0 botc 1
-}
-rect m1 [expr {$xs - 2.8}] [expr {$lp_pad - 0.115}] [expr {$xs + 2.8}] [expr {$lp_pad + 0.115}]
-foreach x [list [expr {$xs - 2.2 - $psd3}] [expr {$xs + $psd3}] [expr {$xs + 2.2 + $psd3}]] {
-    m1v $x [expr {$lp_bot + $pw3 - 0.3}] [expr {$vdd_y - 0.2}]
-}
-m1v [expr {$xs - $psd3}] $lp_pad [expr {$lp_bot + 0.3}]
+# pmos mirror load, xm6 the diode on xb and xm7 on xa, drains in the middle
+set mw [dict get $mirror w]
+set ml [dict get $mirror l]
+set mnf [dict get $mirror nf]
+set m_dx [expr {$mnf * [pitch $ml] / 2.0 + 0.45}]
+set m_half [expr {($mnf - 1) * [pitch $ml] / 2.0 + $ml / 2.0 + 0.23}]
 set src_y [expr {$lp_bot + 0.35}]
-v1 [expr {$xs - 2.2 + $psd3}] $src_y
-v1 [expr {$xs + 2.2 - $psd3}] $src_y
-track [expr {$xs - 1.8}] [expr {$xs - 2.2 + $psd3}] $src_y
-track [expr {$xs + 1.8}] [expr {$xs + 2.2 - $psd3}] $src_y
-foreach x [list [expr {$xs - 1.8}] [expr {$xs + 1.8}]] {
-    v2 $x $src_y
-    trunk $x $xb_y $src_y
+foreach {name dir riser} [list xm6 -1 $xab_x1 xm7 1 $xab_x2] {
+    set x [expr {$xs + $dir * $m_dx}]
+    dev $name $plvt $x $lp_bot bot w $mw l $ml nf $mnf topc 0 botc 1
+    lassign [stripes $x $ml $mnf $dir] sources drains
+    foreach s $sources { m1v $s [expr {$lp_bot + $mw - 0.3}] [expr {$vdd_y - 0.2}] }
+    foreach d $drains { v1 $d $src_y }
+    track $riser [lindex $drains 0] $src_y
+    v2 $riser $src_y
+    trunk $riser [expr {$dir < 0 ? $xb_y : $xa_y}] $src_y
 }
-v2 [expr {$xs - 1.8}] $xa_y
-v2 [expr {$xs + 1.8}] $xb_y
-
-# pbias up from the bias rows, over to the diode's gate between the xa and xb jogs
-set p_jog [expr {$vss2 + 1.0}]
-trunk [expr {$xs + 2.5}] [expr {$bot0 + [dict get $bias_track P]}] $p_jog
-v2 [expr {$xs + 2.5}] $p_jog
-track $xs [expr {$xs + 2.5}] $p_jog
-v2 $xs $p_jog
-trunk $xs $p_jog $lp_pad
-gate_via $xs $lp_pad -1
+rect m1 [expr {$xs - $m_dx - $m_half}] [expr {$lp_pad - 0.115}] [expr {$xs + $m_dx + $m_half}] [expr {$lp_pad + 0.115}]
+# the diode's drain joins the gate strap between its gate pads
+set d [expr {$xs - $m_dx}]
+rect m1 [expr {$d - 0.165}] [expr {$lp_pad - 0.115}] [expr {$d + 0.165}] [expr {$lp_bot + 0.3}]
 
 # replica of the first inverter on ref, gates and drains joined
 set ref_strap [column xrep $col_r $replica 1]
 for {set k 0} {$k < [dict get $replica nn]} {incr k} { v1 [expr {$col_r + $k * $finger_pitch + $fsd}] $jog_y }
-# ref climbs on metal3 past the supply rail to the top of the loads
 set ref_x [expr {$ref_strap + 0.18}]
-set ref_via [expr {$vdd_y - 1.0}]
-m1v $ref_x $jog_y [expr {$ref_via + 0.13}]
-v12 $ref_x $ref_via
-trunk $ref_x $ref_via $ref_y
-v2 $ref_x $ref_y
-track $ref_x [expr {$l3_x - 0.74}] $ref_y
-v1 [expr {$l3_x - 0.74}] $ref_y
+m1v $ref_x $jog_y $ref_y
+rect m1 [expr {$ref_x - 0.115}] [expr {$ref_y - 0.2}] $l3_x [expr {$ref_y + 0.2}]
 
-# supply rail, n-well, and vdd to both common-mode resistors
+# supply rail, n-well, and vdd to the common-mode resistor
 set well_x2 [expr {$col_r_end + 1.0}]
 tap n 1.0 [expr {$well_x2 - 0.4}] $vdd_y
 rect nwell 0.7 [expr {$ln_top + 0.6}] $well_x2 [expr {$vdd_y + 0.6}]
@@ -682,12 +609,6 @@ set xc1_end [expr {[res_top $s1_bot [dict get $cm1 l]] - 1.0}]
 v12 $xrc1_x $xc1_end
 v12 $xrc1_x $vdd_y
 trunk $xrc1_x $xc1_end $vdd_y
-set xc2_end [expr {$xc2_bot + 1.0}]
-v12 $xc2_x $xc2_end
-trunk $xc2_x $xc2_end $vdd_y
-v2 $xc2_x $vdd_y
-track [expr {$well_x2 - 0.6}] $xc2_x $vdd_y
-v1 [expr {$well_x2 - 0.6}] $vdd_y
 
 # ports
 proc port {name layer x y} {
