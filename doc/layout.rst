@@ -1,11 +1,14 @@
 Discriminator layout
 ====================
 
-The discriminator (``disc``, with the preamplifier and output stage inside
-it) is the one drawn cell of the channel. ``layout/disc.tcl`` places the kit's
-devices with Magic's device generators at fixed coordinates and wires them
-with straight metal, and ``make layout`` writes ``build/gds/disc.gds``. The
-GDS is rebuilt from the script in CI and is not kept in the repository.
+The discriminator (``disc``, with the preamplifier ``dpre`` and the output
+stage ``dout`` inside it) is the one drawn cell of the channel.
+``layout/disc.tcl`` places the kit's devices with Magic's device generators
+and wires them with straight metal, and ``make layout`` writes
+``build/gds/disc.gds``. The GDS is rebuilt from the script in CI and is not
+kept in the repository. Device sizes, the number of mirror units and the
+finger patterns are set at the top of the script, and the rows and columns
+are placed from them.
 
 .. image:: disc_layout.png
    :width: 360
@@ -16,13 +19,24 @@ diffusion, poly, the poly resistor marker and metal 1 to 3.
 Floorplan
 ---------
 
-The cell is 30.1 um wide and 42.2 um high (1270.6 um2 in the CI run named
-in the README). From the bottom it contains the bias row, the input pair in
-two rows, the small NMOS row of the hysteresis switch and the inverters, and
-the PMOS row in one n-well under the VDD rail. Substrate tap rails at VSS run
-under the bias row, between the bias row and the pair, above the pair and
-under the small NMOS row, and are joined at both edges of the cell. An n-tap
-rail runs along the top of the n-well. The cell has one VSS.
+The cell is 31.1 um wide and 53.4 um high (1661.3 um2) and holds 37
+schematic devices. The bias diode and every mirror unit fill the bottom two
+rows. Above them the first pair sits in two rows at the left edge, its load
+resistors and common-mode resistor stand beside it, and the pair of the
+single-ended stage with the steering switches follows, mirrored about one
+axis. The load of xa to ref stands alone at the right edge. The logic row
+(trip-level replica, inverters, predriver and driver) runs under the PMOS
+row, which holds the mirror load of the single-ended stage and the logic's
+pull-ups in one n-well under the VDD rail.
+
+Substrate tap rails at VSS run under the bias rows, between the bias rows
+and the pairs, and between the pairs and the logic row, and are joined along
+the left edge. An n-tap rail runs along the top of the n-well. The cell has
+one VSS.
+
+Resistors are drawn with the kit's 0.35 um generator at the schematic's
+width. The two loads of the first pair are one generator cell of two bars
+1.48 um apart, so they share one implant window and one orientation.
 
 Matching
 --------
@@ -32,22 +46,56 @@ Matching
 
    * - Devices
      - Arrangement
-   * - Input pair (xm1 as A, xm2 as B)
-     - Units of two 8 um fingers with the drain in the middle, ABBA in the
-       lower row and BAAB in the upper row, so both devices share one
-       centroid. A two-finger dummy with every terminal on VSS closes each
-       end of both rows. INP and INN run in a channel between the rows.
-   * - Tail, hysteresis mirror and bias diode
-     - One row of 8 um units, dummy T H1 T H2 T D T H3 T H4 T dummy, so
-       the tail and the hysteresis source are both centred on the diode.
-   * - PMOS loads xm3, xm4
-     - Side by side on one gate strap.
-   * - Load resistors xr1, xr2
-     - Side by side in the same orientation, outputs at the top end.
-   * - Pair outputs OUTP, OUTN
-     - Tracks at the same height in both pair rows with equal lengths and
-       equal vertical links. Extracted, OUTP carries 24.0 fF and OUTN
-       24.7 fF.
+   * - Bias diode, tails and hysteresis source
+     - One 8 um finger of every two-finger unit in each of two rows, the
+       upper row being the lower one turned by 180 degrees about the centre,
+       so both tails share the diode's centroid. The units are interleaved
+       along the rows, the diode and the hysteresis source are in the middle,
+       and a dummy closes each row end.
+   * - First pair (xm1 as A, xm2 as B)
+     - One 6 um finger a unit, BAAB in the lower row and ABBA in the upper
+       row, drains toward the middle of each row. A dummy with every
+       terminal on VSS closes each end of both rows. INP and INN run in a
+       channel between the rows.
+   * - Pair of the single-ended stage xm3, xm4
+     - Side by side, mirrored about one axis with their gate risers, drain
+       tracks and tail track.
+   * - Steering switches
+     - xms3, the dummy on OUTP, mirrors xms1 on OUTN about the same axis.
+   * - Mirror load xm6, xm7
+     - Side by side in the PMOS row above the pair, on one gate strap.
+   * - First stage resistors
+     - Both loads side by side in one generator cell, the common-mode
+       resistor next to them in the same orientation.
+
+Stage outputs
+-------------
+
+Both outputs of the first stage run on the same layers with the same
+lengths, from the pair rows to the loads and on to the single-ended stage.
+In the single-ended stage the drain tracks and risers of xa and xb are
+mirrored. xa also carries the track to its load resistor and the first
+inverter's gate, which xb, the mirror's diode node, does not have. The
+extracted wiring capacitance of each output is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Output
+     - Wiring (fF)
+     - Output
+     - Wiring (fF)
+   * - First (dpre)
+     - OUTP
+     - 14.4
+     - OUTN
+     - 14.3
+   * - Single-ended (dout)
+     - xa
+     - 11.4
+     - xb
+     - 8.3
 
 Ports
 -----
@@ -70,13 +118,33 @@ Checks
 ``signoff run signoff/disc.toml`` checks the cell with the KLayout DRC deck
 and Magic's full rule set, matches it against ``ip/disc.spice`` with netgen,
 extracts its capacitance, and judges the specification's offset row on the
-extracted netlist over 40 mismatch samples in ss_hot and ss_cold. Its
-results (DRC, LVS, extracted wiring capacitance, area, the planted layout
-fault and the offset row) are in the README's results section, from the CI
-run named there. The pair output capacitances above come from the extracted
-netlist of the same run. The sign-off configuration of the channel simulates
-that netlist in every bench that contains the discriminator.
+extracted netlist over 40 mismatch samples in ss_hot and ss_cold. The size,
+the capacitances above and the offset below come from the run of
+23 December 2026, 00:15 UTC, on the script and netlists committed with this
+page, which ended with SIGNOFF PASS.
 
-The planted layout fault straps the drain of one A unit of the upper pair
-row to the OUTP track in place of OUTN. LVS finds one more nfet_01v8 group
-than the schematic has and leaves the tail and both outputs unmatched.
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC
+     - no violation
+   * - LVS
+     - 37 devices and 6 ports match
+   * - Wiring capacitance
+     - 220.2 fF
+   * - Offset sigma, ss_hot and ss_cold
+     - 4.80 mV and 3.38 mV (at most 5 mV)
+
+The extracted netlist draws one mismatch sample for every finger. The
+replica and the first inverter are written in the schematic as single
+multi-finger devices, and simulated that way the offset sigma at ss_hot is
+2.8 mV, so the schematic figure is optimistic by about 2 mV.
+
+The sign-off configuration of the channel simulates the extracted netlist in
+every bench that contains the discriminator.
+
+The planted layout fault straps the drain of one A finger of the upper pair
+row to the OUTP track in place of OUTN, which LVS reports as one more
+nfet_01v8 group than the schematic has.

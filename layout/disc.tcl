@@ -92,7 +92,7 @@ proc res {name x bot w l {nx 1}} {
 }
 proc res_top {bot l} { return [expr {$bot + $l + 4.16}] }
 
-# stripes of an nf finger device at x, counted from the side dir, sources first
+# sources and drains of an nf finger device at x, counted from its outer side dir (-1 left, 1 right)
 proc stripes {x l nf dir} {
     set sources {}
     set drains {}
@@ -104,21 +104,19 @@ proc stripes {x l nf dir} {
 }
 
 set nfet sky130_fd_pr__nfet_01v8
-set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
-
 
 # sizes, w per finger
 set bias {w 8 l 1}
 set hyst {w 6 l 1}
 set pair1 {w 6 l 0.9}
 set dse {w 6 l 0.5 nf 1}
-set mirror {w 4 l 0.5 nf 2}
+set mirror {w 8 l 0.5 nf 1}
 set switch {w 1 l 0.15}
 set load1 {w 1 l 11}
 set cm1 {w 0.35 l 5.2}
-set load3 {w 1 l 20}
+set load2 {w 1 l 20}
 
 # mirror units of two fingers: tails of the first pair (T) and of the single-ended stage (S)
 set units {T 8 S 4}
@@ -170,11 +168,7 @@ set bias_row [bias_order $units]
 set bias_track {T 1.0 S 2.4 H 6.6}
 
 # columns across the cell
-set xrc1_x 1.1
-set s1_x [expr {$xrc1_x + 1.895}]
-set xr1_x [expr {$s1_x - 0.74}]
-set xr2_x [expr {$s1_x + 0.74}]
-set bias_x0 [expr {$s1_x + 2.605}]
+set bias_x0 1.7
 set pair_slots [expr {[llength [lindex $pair1_rows 0]] + 2}]
 set xc1 [expr {2.0 + ($pair_slots - 1) / 2.0 * $pair_pitch}]
 set op_half [expr {[dict get $drive_p nf] * [pitch 0.15] / 2.0}]
@@ -184,11 +178,15 @@ set col_c [expr {$col_b + ([dict get $pre np] - 1) * $finger_pitch + 1.6}]
 set col_d [expr {$col_c + ([dict get $inv2 np] - 1) * $finger_pitch + 1.3}]
 set col_d_end [expr {$col_d + ([dict get $inv1 np] - 1) * $finger_pitch}]
 set pair1_end [expr {$xc1 + ($pair_slots - 1) / 2.0 * $pair_pitch + 0.75}]
-set xs [expr {max($col_d_end + 3.0, $pair1_end + 4.2)}]
+set s1_x [expr {$pair1_end + 1.85}]
+set xr1_x [expr {$s1_x - 0.74}]
+set xr2_x [expr {$s1_x + 0.74}]
+set xrc1_x [expr {$s1_x + 1.895}]
+set xs [expr {max($col_d_end + 3.0, $xrc1_x + 4.75)}]
 set col_r [expr {$xs + 3.0}]
 set col_r_end [expr {$col_r + ([dict get $replica np] - 1) * $finger_pitch}]
 set width [expr {max($bias_x0 + ([llength $bias_row] - 1) * $bias_pitch + 1.4, $col_r_end + 3.3)}]
-set l3_x [expr {$width - 1.2}]
+set load2_x [expr {$width - 1.2}]
 
 # rows up the cell
 set bw [dict get $bias w]
@@ -298,15 +296,16 @@ dict for {unit xt} $bias_trunk {
 # rails
 set rail_x1 0.5
 foreach y [list $vss0 $vss1] { tap p $rail_x1 [expr {$width - 0.5}] $y }
-tap p $rail_x1 [expr {$l3_x - 1.5}] $vss2
+tap p $rail_x1 [expr {$load2_x - 1.5}] $vss2
 rect m1 0.25 0.3 0.7 [expr {$ln_top - 1.8}]
 
-# first stage loads and their common-mode resistor, cm at the bottom
-set s1_bot 1.3
+# first stage loads and their common-mode resistor beside the first pair,
+# cm at the bottom
+set s1_bot [expr {$vss1 + 0.7}]
 res xl1 $s1_x $s1_bot [dict get $load1 w] [dict get $load1 l] 2
 res xc1 $xrc1_x $s1_bot [dict get $cm1 w] [dict get $cm1 l]
 set cm1_y [expr {$s1_bot + 0.8}]
-rect m1 [expr {$xrc1_x - 0.125}] [expr {$cm1_y - 0.2}] [expr {$xr2_x + 0.45}] [expr {$cm1_y + 0.2}]
+rect m1 [expr {$xr1_x - 0.45}] [expr {$cm1_y - 0.2}] [expr {$xrc1_x + 0.125}] [expr {$cm1_y + 0.2}]
 set cm1_x [expr {$s1_x + 0.005}]
 v12 $cm1_x $cm1_y
 set ends_y [expr {[res_top $s1_bot [dict get $load1 l]] - 1.0}]
@@ -356,16 +355,15 @@ foreach row $pair_rows {
         v1 $stub $gate_y
         v1 $drain $out_y
         v1 $source $tail_y
-        if {$first_src == ""} { set first_src $source }
+        if {$first_src == ""} { set first_src $source; set first_drain $drain }
         set last_src $source
-        set last_drain $drain
         lappend stubs $stub
     }
     track $first_src $last_src $tail_y
     v2 $xc1 $tail_y
-    if {$row_n == 0} { set out_end $last_drain } else { set out_end [expr {$xs + 0.45}] }
-    track $xr1_x $out_end $outn_y
-    track $xr1_x $out_end $outp_y
+    if {$row_n == 0} { set out_end $xr2_x } else { set out_end [expr {$xs + 0.45}] }
+    track $first_drain $out_end $outn_y
+    track $first_drain $out_end $outp_y
     v2 $xr1_x $outn_y
     v2 $xr2_x $outp_y
     incr row_n
@@ -376,11 +374,11 @@ track $in_x $in_end $inn_y
 track $in_x $in_end $inp_y
 trunk $xc1 [expr {$bot0 + [dict get $bias_track T]}] [expr {$tb - 1.0}]
 
-# pair outputs down to the loads, alike
+# pair outputs up to the loads, alike
 set out_top [lindex $pair_out 3]
 foreach x [list $xr1_x $xr2_x] {
     v12 $x $ends_y
-    trunk $x $ends_y $out_top
+    trunk $x [lindex $pair_out 0] $ends_y
 }
 
 # pair of the single-ended stage (xm3 on OUTP, xm4 on OUTN) and the steering
@@ -388,26 +386,26 @@ foreach x [list $xr1_x $xr2_x] {
 set w3 [dict get $dse w]
 set l3 [dict get $dse l]
 set nf3 [dict get $dse nf]
-set l_top [expr {$ba + $w3}]
-set l_pad [expr {$l_top + 0.275}]
+set se_top [expr {$ba + $w3}]
+set se_pad [expr {$se_top + 0.275}]
 set tail3_y [expr {$ba + 0.5}]
 set xa_y [expr {$ba + 1.3}]
 set xb_y [expr {$ba + 2.1}]
-set sw_y [expr {$l_top - 0.5}]
-set hsrc_y [expr {$l_top - 1.25}]
+set sw_y [expr {$se_top - 0.5}]
+set hsrc_y [expr {$se_top - 1.25}]
 set pair_dx [expr {max(1.0, $nf3 * [pitch $l3] / 2.0 + 0.4)}]
 set gate_half [expr {($nf3 - 1) * [pitch $l3] / 2.0 + $l3 / 2.0}]
 set tail3_x 0
 foreach {name dir} {xm3 -1 xm4 1} {
     set x [expr {$xs + $dir * $pair_dx}]
-    dev $name $nfet $x $l_top top w $w3 l $l3 nf $nf3 topc 1 botc 0
+    dev $name $nfet $x $se_top top w $w3 l $l3 nf $nf3 topc 1 botc 0
     lassign [stripes $x $l3 $nf3 $dir] sources drains
     foreach s $sources { v1 $s $tail3_y; set tail3_x [expr {max($tail3_x, abs($s - $xs))}] }
     foreach d $drains { v1 $d [expr {$dir < 0 ? $xb_y : $xa_y}] }
     # gate pads out to the riser beside the axis
     set riser [expr {$xs + $dir * 0.45}]
-    rect m1 [expr {min($x - $gate_half, $riser - 0.18)}] [expr {$l_pad - 0.115}] [expr {max($x + $gate_half, $riser + 0.18)}] [expr {$l_pad + 0.135}]
-    gate_via $riser $l_pad 1
+    rect m1 [expr {min($x - $gate_half, $riser - 0.18)}] [expr {$se_pad - 0.115}] [expr {max($x + $gate_half, $riser + 0.18)}] [expr {$se_pad + 0.135}]
+    gate_via $riser $se_pad 1
     trunk $riser $sw_y $out_top
     v2 $riser $sw_y
 }
@@ -420,24 +418,24 @@ v2 [expr {$xs + 0.45}] [lindex $pair_out 2]
 # switches, xms3 the dummy on OUTP, xms1 into OUTN, xms2 into cm
 set ssd [expr {[pitch [dict get $switch l]] / 2.0}]
 foreach {name dx} {xms3 -3.2 xms1 3.2 xms2 4.6} {
-    dev $name $nfet [expr {$xs + $dx}] $l_top top {*}$switch nf 1 topc 1 botc 0
+    dev $name $nfet [expr {$xs + $dx}] $se_top top {*}$switch nf 1 topc 1 botc 0
 }
 set x [expr {$xs - 3.2}]
 v1 [expr {$x + $ssd}] $sw_y
 track [expr {$x + $ssd}] [expr {$xs - 0.45}] $sw_y
-rect m1 [expr {$x - $ssd - 0.135}] $vss1 [expr {$x - $ssd + 0.115}] [expr {$l_pad + 0.115}]
-rect m1 [expr {$x - $ssd - 0.135}] [expr {$l_pad - 0.115}] [expr {$x + 0.145}] [expr {$l_pad + 0.115}]
+rect m1 [expr {$x - $ssd - 0.135}] $vss1 [expr {$x - $ssd + 0.115}] [expr {$se_pad + 0.115}]
+rect m1 [expr {$x - $ssd - 0.135}] [expr {$se_pad - 0.115}] [expr {$x + 0.145}] [expr {$se_pad + 0.115}]
 set x [expr {$xs + 3.2}]
 v1 [expr {$x - $ssd}] $sw_y
 track [expr {$xs + 0.45}] [expr {$x - $ssd}] $sw_y
 m1v [expr {$x + $ssd}] $hsrc_y [expr {$sw_y + 0.2}]
-gate_via $x $l_pad 1
+gate_via $x $se_pad 1
 set x [expr {$xs + 4.6}]
 m1v [expr {$x - $ssd}] $hsrc_y [expr {$sw_y + 0.2}]
 m1h [expr {$xs + 3.2 + $ssd - 0.115}] [expr {$x - $ssd + 0.115}] $hsrc_y
 v12 [expr {$xs + 3.9}] $hsrc_y
 trunk [expr {$xs + 3.9}] [expr {$bot0 + [dict get $bias_track H]}] $hsrc_y
-gate_via $x $l_pad 1
+gate_via $x $se_pad 1
 set cm1_riser [expr {$x + $ssd}]
 v12 $cm1_riser $sw_y
 trunk $cm1_riser $vss1 $sw_y
@@ -448,16 +446,16 @@ trunk $cm1_x $cm1_y $vss1
 
 # load of xa to ref, xa at the bottom next to the pair and ref at the top next to
 # the replica
-set l3_bot [expr {$vss1 + 0.7}]
-res xl3 $l3_x $l3_bot [dict get $load3 w] [dict get $load3 l]
-set ref_y [expr {[res_top $l3_bot [dict get $load3 l]] - 1.0}]
+set load2_bot [expr {$vss1 + 0.7}]
+res xl2 $load2_x $load2_bot [dict get $load2 w] [dict get $load2 l]
+set ref_y [expr {[res_top $load2_bot [dict get $load2 l]] - 1.0}]
 
-# xa and xb out to their risers beside the pair, alike; xa on to the load
+# xa and xb out to their risers beside the pair, alike, and xa on to its load
 set xab_x1 [expr {$xs - 1.8}]
 set xab_x2 [expr {$xs + 1.8}]
 track $xab_x1 $xab_x2 $xb_y
-track $xab_x1 $l3_x $xa_y
-v1 $l3_x $xa_y
+track $xab_x1 $load2_x $xa_y
+v1 $load2_x $xa_y
 v2 $xab_x1 $xb_y
 v2 $xab_x2 $xa_y
 
@@ -507,7 +505,7 @@ track $enb_strap [expr {$xs + 4.6}] $enb_y
 m2v $enb_strap $enb_y $jog_y
 v1 $enb_strap $jog_y
 v2 [expr {$xs + 4.6}] $enb_y
-trunk [expr {$xs + 4.6}] $l_pad $enb_y
+trunk [expr {$xs + 4.6}] $se_pad $enb_y
 
 # EN: drains of the second inverter, gates of the predriver and of xms1
 set en_drain [expr {$col_c - $fsd}]
@@ -516,7 +514,7 @@ track $en_drain [expr {$xs + 3.2}] $en_y
 track $en_strap $en_drain $jog_y
 v1 $en_strap $jog_y
 v2 [expr {$xs + 3.2}] $en_y
-trunk [expr {$xs + 3.2}] $l_pad $en_y
+trunk [expr {$xs + 3.2}] $se_pad $en_y
 
 # xa into the first inverter
 track $xa_strap $xab_x2 $jog_y
@@ -590,16 +588,17 @@ foreach {name dir riser} [list xm6 -1 $xab_x1 xm7 1 $xab_x2] {
     trunk $riser [expr {$dir < 0 ? $xb_y : $xa_y}] $src_y
 }
 rect m1 [expr {$xs - $m_dx - $m_half}] [expr {$lp_pad - 0.115}] [expr {$xs + $m_dx + $m_half}] [expr {$lp_pad + 0.115}]
-# the diode's drain joins the gate strap between its gate pads
-set d [expr {$xs - $m_dx}]
-rect m1 [expr {$d - 0.165}] [expr {$lp_pad - 0.115}] [expr {$d + 0.165}] [expr {$lp_bot + 0.3}]
+# the diode's drain joins the gate strap, between its gate pads when it has two
+set d [lindex [stripes [expr {$xs - $m_dx}] $ml $mnf -1] 1 0]
+set fill [expr {$mnf > 1 ? 0.165 : 0.115}]
+rect m1 [expr {$d - $fill}] [expr {$lp_pad - 0.115}] [expr {$d + $fill}] [expr {$lp_bot + 0.3}]
 
 # replica of the first inverter on ref, gates and drains joined
 set ref_strap [column xrep $col_r $replica 1]
 for {set k 0} {$k < [dict get $replica nn]} {incr k} { v1 [expr {$col_r + $k * $finger_pitch + $fsd}] $jog_y }
 set ref_x [expr {$ref_strap + 0.18}]
 m1v $ref_x $jog_y $ref_y
-rect m1 [expr {$ref_x - 0.115}] [expr {$ref_y - 0.2}] $l3_x [expr {$ref_y + 0.2}]
+rect m1 [expr {$ref_x - 0.115}] [expr {$ref_y - 0.2}] $load2_x [expr {$ref_y + 0.2}]
 
 # supply rail, n-well, and vdd to the common-mode resistor
 set well_x2 [expr {$col_r_end + 1.0}]
