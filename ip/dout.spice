@@ -10,21 +10,31 @@ xmt7 tail3 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=
 xm3 xb INP tail3 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm4 xa INN tail3 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* mirror load, low threshold for headroom at 1.62 V
-xm6 xb xb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm7 xa xb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Mirror load of regular devices. Their larger gate drive puts xb within about 0.2 V of
+* the trip level where xa rests, and the drain voltages of the two sides then differ too
+* little to shift the trip point. Low-threshold devices left 4.5 to 11 mV of offset.
+xm6 xb xb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7 xa xb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The mirror and the pair cancel at balance, so xa rests at the trip level and the
 * 6.5 kOhm load to it limits the swing to the tail current times the load, about 0.26 V.
 xr3 xa ref VSS sky130_fd_pr__res_high_po w=1 l=20
 
-* trip level, two fingers of the first inverter with input and output joined
-xmr1 ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-xmr2 ref ref VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+* Trip level, two fingers of the first inverter with input and output joined. Each
+* finger is a device of its own, as drawn, and 0.7/0.25 keeps the trip mismatch of a
+* finger to about a third of a minimum one's at the same current.
+xmr1a ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmr1b ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmr2a ref ref VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmr2b ref ref VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* first inverter, fingers of the replica's width, also ENB
-xmi1 ENB xa VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
-xmi2 ENB xa VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=3 ad=0.4872 as=0.4872 pd=4.52 ps=4.52
+* first inverter, three fingers of the replica's size, also ENB
+xmi1a ENB xa VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmi1b ENB xa VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmi1c ENB xa VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.25 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmi2a ENB xa VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmi2b ENB xa VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xmi2c ENB xa VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.25 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * second inverter, EN
 xmi3 EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

@@ -105,7 +105,6 @@ proc stripes {x l nf dir} {
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
-set plvt sky130_fd_pr__pfet_01v8_lvt
 
 # sizes, w per finger
 set bias {w 8 l 1}
@@ -124,11 +123,11 @@ set units {T 8 S 4}
 # first pair fingers, lower and upper row, A for xm1 and B for xm2
 set pair1_rows {{B A A B} {A B B A}}
 
-# logic at l 0.15 in fingers of one width, nmos and pmos counts and widths
-set inv1 {nn 3 np 3 wn 0.42 wp 0.84}
-set inv2 {nn 1 np 1 wn 1.5 wp 3}
-set pre {nn 1 np 2 wn 5 wp 5}
-set replica {nn 2 np 2 wn 0.42 wp 0.84}
+# logic in fingers of one width, nmos and pmos counts, widths and length
+set inv1 {nn 3 np 3 wn 0.7 wp 1.4 l 0.25}
+set inv2 {nn 1 np 1 wn 1.5 wp 3 l 0.15}
+set pre {nn 1 np 2 wn 5 wp 5 l 0.15}
+set replica {nn 2 np 2 wn 0.7 wp 1.4 l 0.25}
 set drive_n {nf 4 w 3}
 set drive_p {nf 16 w 3}
 
@@ -175,7 +174,7 @@ set op_half [expr {[dict get $drive_p nf] * [pitch 0.15] / 2.0}]
 set xo [expr {1.76 + $op_half}]
 set col_b [expr {$xo + $op_half + 1.46}]
 set col_c [expr {$col_b + ([dict get $pre np] - 1) * $finger_pitch + 1.6}]
-set col_d [expr {$col_c + ([dict get $inv2 np] - 1) * $finger_pitch + 1.3}]
+set col_d [expr {$col_c + ([dict get $inv2 np] - 1) * $finger_pitch + 1.45}]
 set col_d_end [expr {$col_d + ([dict get $inv1 np] - 1) * $finger_pitch}]
 set pair1_end [expr {$xc1 + ($pair_slots - 1) / 2.0 * $pair_pitch + 0.75}]
 set s1_x [expr {$pair1_end + 1.85}]
@@ -462,7 +461,9 @@ v2 $xab_x2 $xa_y
 # an inverter column of nf1 fingers from x0, nmos under pmos with the gates joined
 # between the rows and the drains on the side dir; returns the strap's free end
 proc column {name x0 group dir} {
-    global nfet pfet ln_top ln_pad lp_bot lp_pad vss2 vdd_y fsd finger_pitch
+    global nfet pfet ln_top ln_pad lp_bot lp_pad vss2 vdd_y finger_pitch
+    set l [dict get $group l]
+    set fsd [expr {[pitch $l] / 2.0}]
     set wn [dict get $group wn]
     set wp [dict get $group wp]
     set nn [dict get $group nn]
@@ -471,12 +472,12 @@ proc column {name x0 group dir} {
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$x0 + $k * $finger_pitch}]
         if {$k < $nn} {
-            dev ${name}n$k $nfet $x $ln_top top w $wn l 0.15 nf 1 topc 1 botc 0
+            dev ${name}n$k $nfet $x $ln_top top w $wn l $l nf 1 topc 1 botc 0
             m1v [expr {$x - $dir * $fsd}] [expr {$vss2 + 0.2}] [expr {$ln_top - $wn + 0.2}]
             v1 [expr {$x + $dir * $fsd}] [expr {$ln_top - 0.2}]
         }
         if {$k < $np} {
-            dev ${name}p$k $pfet $x $lp_bot bot w $wp l 0.15 nf 1 topc 0 botc 1
+            dev ${name}p$k $pfet $x $lp_bot bot w $wp l $l nf 1 topc 0 botc 1
             m1v [expr {$x - $dir * $fsd}] [expr {$lp_bot + $wp - 0.2}] [expr {$vdd_y - 0.2}]
             v1 [expr {$x + $dir * $fsd}] [expr {$lp_bot + 0.25}]
         }
@@ -499,7 +500,7 @@ set enb_strap [column xinv2 $col_c $inv2 -1]
 set xa_strap [column xinv1 $col_d $inv1 -1]
 
 # ENB: drains of the first inverter, gates of the second and of xms2
-set enb_drain [expr {$col_d - $fsd}]
+set enb_drain [expr {$col_d - [pitch [dict get $inv1 l]] / 2.0}]
 m2v $enb_drain $enb_y [expr {$ln_top - 0.35}]
 track $enb_strap [expr {$xs + 4.6}] $enb_y
 m2v $enb_strap $enb_y $jog_y
@@ -579,7 +580,7 @@ set m_half [expr {($mnf - 1) * [pitch $ml] / 2.0 + $ml / 2.0 + 0.23}]
 set src_y [expr {$lp_bot + 0.35}]
 foreach {name dir riser} [list xm6 -1 $xab_x1 xm7 1 $xab_x2] {
     set x [expr {$xs + $dir * $m_dx}]
-    dev $name $plvt $x $lp_bot bot w $mw l $ml nf $mnf topc 0 botc 1
+    dev $name $pfet $x $lp_bot bot w $mw l $ml nf $mnf topc 0 botc 1
     lassign [stripes $x $ml $mnf $dir] sources drains
     foreach s $sources { m1v $s [expr {$lp_bot + $mw - 0.3}] [expr {$vdd_y - 0.2}] }
     foreach d $drains { v1 $d $src_y }
@@ -595,7 +596,8 @@ rect m1 [expr {$d - $fill}] [expr {$lp_pad - 0.115}] [expr {$d + $fill}] [expr {
 
 # replica of the first inverter on ref, gates and drains joined
 set ref_strap [column xrep $col_r $replica 1]
-for {set k 0} {$k < [dict get $replica nn]} {incr k} { v1 [expr {$col_r + $k * $finger_pitch + $fsd}] $jog_y }
+set rsd [expr {[pitch [dict get $replica l]] / 2.0}]
+for {set k 0} {$k < [dict get $replica nn]} {incr k} { v1 [expr {$col_r + $k * $finger_pitch + $rsd}] $jog_y }
 set ref_x [expr {$ref_strap + 0.18}]
 m1v $ref_x $jog_y $ref_y
 rect m1 [expr {$ref_x - 0.115}] [expr {$ref_y - 0.2}] $load2_x [expr {$ref_y + 0.2}]

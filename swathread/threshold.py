@@ -19,7 +19,8 @@ LINE = re.compile(r"^scurve tt code=(\d+)\S*: (.*)$")
 
 
 def scan(config):
-    command = ["signoff", "sim", config, "scurve", "--corner", "tt",
+    # without a cap signoff starts all 32 codes at once
+    command = ["signoff", "sim", config, "scurve", "--corner", "tt", "-j", "4",
                "--at", "code=" + ",".join(str(code) for code in CODES)]
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout, end="")
