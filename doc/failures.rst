@@ -203,6 +203,29 @@ the stage before it with about 45 fF. The committed cell has two stages: the
 first stage and a mirror-loaded single-ended stage whose mirror doubles the
 signal current into a 6.5 kOhm load to the trip level.
 
+Offset of the drawn limiting discriminator
+------------------------------------------
+
+The first drawing of the limiting discriminator met DRC and LVS but gave an
+offset sigma of 4.80 mV in ss_hot on the extracted cell (limit 5 mV), against
+2.82 mV on its schematic. The schematic wrote the first inverter and its
+replica as one device each with nf=3 and nf=2, which draws one mismatch
+sample per device, while Magic extracts one device per finger, each with its
+own sample, and a 0.42/0.15 finger mismatches far more than its area
+predicts. The schematic now writes every finger as its own device, as drawn,
+and the fingers are 0.7/0.25 (n) and 1.4/0.25 (p), which keep the crowbar
+current of the replica and cut the extracted sigma to about 2.8 mV.
+
+The same cell tripped 4.5 mV (ss_hot) to 10.9 mV (ff_cold) before DIN reached
+VTH, and released only 11 to 16 mV above it, so the threshold scan found HIT
+latched at code 0 (12 mV). The single-ended stage's mirror was of
+low-threshold devices, so its diode sat about 0.46 V above the output, which
+rests at the inverter's trip level, and channel-length modulation in both the
+mirror and the pair set the trip point off. A mirror of regular devices puts
+the diode within about 0.2 V of the output, and the systematic offset on a
+slow ramp is now -0.1 to -2.0 mV over the corners, with the release 4.1 to
+5.6 mV above VTH.
+
 Sensitivity with the limiting discriminator
 -------------------------------------------
 
