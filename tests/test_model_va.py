@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from swathread import MeasureError
+from swathread.code import read_code
 from swathread.pulse import crossings
 from swathread.table import column, read_table
 
@@ -303,7 +304,8 @@ def test_fixture_runs_a_pulse_in_the_bench_surround(tmp_path, osdi):
     current = np.interp(grid, [0, 100e-9, 100.2e-9, 100.8e-9, 101e-9], [0, 0, 300e-6, 300e-6, 0])
     depth = din_depth(grid, current, DEFAULTS)
     inside = trip_offset(DEFAULTS)
-    level = -threshold(DEFAULTS) - DEFAULTS["vos"]
+    # the surround puts the committed code on the pins
+    level = -threshold(DEFAULTS, read_code(ROOT / "benches" / "threshold.inc")) - DEFAULTS["vos"]
     trip = crossings(grid, depth, level - inside, rising=True)
     release = crossings(grid, depth, level - DEFAULTS["hyst"] + inside, rising=False)
     assert trip.size == 1 and release.size == 1
