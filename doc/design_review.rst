@@ -171,8 +171,9 @@ small transistor decks (Q1 to Q5). No requirement was eased.
        on a 480 fC pulse, about 3 mV, which lasts into the recovery pulse.
      - moderate
      - The input pair is 24/0.9 (sized for about 1 mV of offset) in place of
-       64/0.6, and the VTH filter is 20 pF. On the schematic the largest
-       VTH excursion during 480 fC is 0.31 to 0.44 mV over the corners.
+       64/0.6, and the VTH filter is 20 pF. With the extracted cell the
+       largest VTH excursion during 480 fC is 0.35 to 0.49 mV over the
+       corners (sign-off run of the channel, code 17).
      - Row kickback (at most 1 mV at every corner).
    * - P6
      - With a linear idle the gain ahead of the first inverter is at most
@@ -181,9 +182,11 @@ small transistor decks (Q1 to Q5). No requirement was eased.
      - moderate
      - Offset budgeted by stage: the pair about 1 mV, the second pair (6/0.5)
        and the inverter against its replica divided by the first stage's
-       gain. On the schematic the sigma is 2.82 mV (ss_hot) and 2.30 mV
-       (ss_cold), within the 5 mV limit but over the 1.5 mV budget, because
-       the gain ahead of the first inverter is only about five.
+       gain. The inverter and its replica are fingers of 0.7/0.25 and
+       1.4/0.25, each its own device. With the extracted cell the sigma is
+       3.02 mV (ss_hot) and 2.60 mV (ss_cold), within the 5 mV limit but over
+       the 1.5 mV budget, because the gain ahead of the first inverter is
+       only about five.
      - Row offset_sigma on the extracted discriminator (40 samples, ss_hot
        and ss_cold), and the scan over samples.
    * - Q1
@@ -208,10 +211,10 @@ small transistor decks (Q1 to Q5). No requirement was eased.
        about 160 uA of tail for that stage alone against a 100 uA budget
        for the whole discriminator.
      - serious
-     - The discriminator draws about 131 uA at tt (first stage 80 uA, single-
-       ended stage 40 uA, replica and inverter), over the 100 uA budget,
-       which was set before the node capacitance was known. The channel's
-       quiescent power is 0.63 mW at tt on the schematic, within the
+     - The discriminator draws about 127 uA in ss_hot (first stage 80 uA,
+       single-ended stage 40 uA, replica and inverter), over the 100 uA
+       budget, which was set before the node capacitance was known. The
+       channel's quiescent power is 0.62 mW at tt, within the
        specification's 1.0 mW.
      - Row power. The channel bench's discriminator delays.
    * - Q3
@@ -220,10 +223,11 @@ small transistor decks (Q1 to Q5). No requirement was eased.
        the 1.5 ns release-lag budget. Its rise is 1.01 ns at ss_cold.
      - serious
      - The pull-down is 12/0.15 with a 5/10 predriver, and the pull-up 48/0.15
-       (four to one). On the schematic HIT rises in 0.42 to 0.70 ns and
-       falls in 0.48 to 0.83 ns. The release lag is still 1.8 to 2.9 ns, over
-       the 1.5 ns budget, because the stages ahead of the driver release
-       slowly.
+       (four to one). With the extracted cell HIT rises in 0.42 to 0.71 ns
+       and falls in 0.48 to 0.84 ns. The release lag is still 2.2 to 4.2 ns,
+       over the 1.5 ns budget, because the stages ahead of the driver
+       release slowly (Design failures, section "Sensitivity with the
+       limiting discriminator").
      - The channel bench's ``release_480_ns``, ``hit_rise_ns`` and
        ``hit_fall_ns`` at every corner.
    * - Q4

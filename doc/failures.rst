@@ -214,10 +214,12 @@ sample per device, while Magic extracts one device per finger, each with its
 own sample, and a 0.42/0.15 finger mismatches far more than its area
 predicts. The schematic now writes every finger as its own device, as drawn,
 and the fingers are 0.7/0.25 (n) and 1.4/0.25 (p), which keep the crowbar
-current of the replica and cut the extracted sigma to about 2.8 mV.
+current of the replica and cut the extracted sigma to 2.80 mV. With the
+mirror change below it is 3.02 mV (ss_hot) and 2.60 mV (ss_cold) in the
+sign-off run of the channel.
 
-The same cell tripped 4.5 mV (ss_hot) to 10.9 mV (ff_cold) before DIN reached
-VTH, and released only 11 to 16 mV above it, so the threshold scan found HIT
+On a slow ramp of its schematic the same cell tripped 4.5 mV (ss_hot) to
+10.9 mV (ff_cold) before DIN reached VTH, and released only 11 to 16 mV above it, so the threshold scan found HIT
 latched at code 0 (12 mV). The single-ended stage's mirror was of
 low-threshold devices, so its diode sat about 0.46 V above the output, which
 rests at the inverter's trip level, and channel-length modulation in both the
@@ -231,7 +233,10 @@ Sensitivity with the limiting discriminator
 
 Row sense was tried three times on the new architecture, with VTH from the
 DAC through its 20 pF filter. None of them meets it in ss_hot, so the row
-stays on the pending list.
+stays on the pending list. Attempts 1 and 2 are schematic runs with estimated
+wire loads at tt unless named. Attempt 3 is from the sign-off run of the
+channel with the extracted cell and code 17, with its schematic figures
+beside them.
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +246,7 @@ stays on the pending list.
      - 1 ns hits (ss_hot)
      - 100 ns delay (ns)
      - Offset sigma (mV)
-     - Idle current at tt (uA)
+     - Idle current (uA)
    * - 1
      - three resistor-loaded stages (80, 30 and 20 uA) and a single-ended
        stage with current-source loads
@@ -257,11 +262,12 @@ stays on the pending list.
      - 10.2, over the 5 mV limit
      - not run
    * - 3, committed
-     - first stage (80 uA) and a mirror-loaded single-ended stage (40 uA)
-     - 0 (fires at ff_cold only)
-     - 3.05
-     - 2.82
-     - 131
+     - first stage (80 uA) and a mirror-loaded single-ended stage (40 uA),
+       drawn and extracted
+     - 0 (on the schematic it fires at ff_cold only)
+     - 7.16 (3.05 on the schematic)
+     - 3.02
+     - 127 (ss_hot)
 
 The first stage idles 111 mV from balance at ss_hot and must reach the
 opposite sign before its load responds, which takes about 0.6 ns of the 1 ns
