@@ -19,7 +19,7 @@ diffusion, poly, the poly resistor marker and metal 1 to 3.
 Floorplan
 ---------
 
-The cell is 31.1 um wide and 53.4 um high (1661.3 um2) and holds 37
+The cell is 31.1 um wide and 53.4 um high (1661.3 um2) and holds 43
 schematic devices. The bias diode and every mirror unit fill the bottom two
 rows. Above them the first pair sits in two rows at the left edge, its load
 resistors and common-mode resistor stand beside it, and the pair of the
@@ -93,7 +93,7 @@ extracted wiring capacitance of each output is:
      - 14.3
    * - Single-ended (dout)
      - xa
-     - 11.4
+     - 11.5
      - xb
      - 8.3
 
@@ -118,10 +118,12 @@ Checks
 ``signoff run signoff/disc.toml`` checks the cell with the KLayout DRC deck
 and Magic's full rule set, matches it against ``ip/disc.spice`` with netgen,
 extracts its capacitance, and judges the specification's offset row on the
-extracted netlist over 40 mismatch samples in ss_hot and ss_cold. The size,
-the capacitances above and the offset below come from the run of
-23 December 2026, 00:15 UTC, on the script and netlists committed with this
-page, which ended with SIGNOFF PASS.
+extracted netlist over 40 mismatch samples in ss_hot and ss_cold. DRC, LVS
+and the capacitances above come from ``signoff run signoff/disc.toml --only
+drc,lvs,pex`` of 23 December 2026, 00:37 UTC, on the script and netlists
+committed with this page. The offset row of the same cell is in the README's
+results table of the drawn discriminator, and in the sign-off run of the
+channel (3.02 mV in ss_hot and 2.60 mV in ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -131,16 +133,15 @@ page, which ended with SIGNOFF PASS.
    * - DRC
      - no violation
    * - LVS
-     - 37 devices and 6 ports match
+     - 43 devices and 6 ports match
    * - Wiring capacitance
-     - 220.2 fF
-   * - Offset sigma, ss_hot and ss_cold
-     - 4.80 mV and 3.38 mV (at most 5 mV)
+     - 221.1 fF
 
-The extracted netlist draws one mismatch sample for every finger. The
-replica and the first inverter are written in the schematic as single
-multi-finger devices, and simulated that way the offset sigma at ss_hot is
-2.8 mV, so the schematic figure is optimistic by about 2 mV.
+The extracted netlist draws one mismatch sample for every finger, so the
+schematic writes the replica and the first inverter finger by finger too.
+Written as single multi-finger devices they simulated 2 mV better than the
+drawn cell (Design failures, section "Offset of the drawn limiting
+discriminator").
 
 The sign-off configuration of the channel simulates the extracted netlist in
 every bench that contains the discriminator.
