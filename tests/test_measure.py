@@ -292,17 +292,21 @@ def two_pole(frequency, gain, pole1, pole2):
     return gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
 
 
-def test_phase_margin_of_two_poles():
-    frequency = np.logspace(3, 11, 1601)
-    gain, pole1, pole2 = 100.0, 1e6, 200e6
-    low, high = 1e6, 1e10
+def unity_crossing(gain, pole1, pole2, low, high):
+    """Frequency where the two-pole gain falls through 1, by bisection, and the margin there."""
     for _ in range(200):
         middle = math.sqrt(low * high)
         if abs(two_pole(np.array([middle]), gain, pole1, pole2)[0]) > 1:
             low = middle
         else:
             high = middle
-    expected = 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+    return low, 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+
+
+def test_phase_margin_of_two_poles():
+    frequency = np.logspace(3, 11, 1601)
+    gain, pole1, pole2 = 100.0, 1e6, 200e6
+    low, expected = unity_crossing(gain, pole1, pole2, 1e6, 1e10)
     margin, found = phase_margin(frequency, two_pole(frequency, gain, pole1, pole2))
     assert margin == pytest.approx(expected, abs=0.5)
     assert found == pytest.approx(low, rel=0.01)
@@ -314,14 +318,7 @@ def test_phase_margin_on_a_coarse_grid(gain, pole2):
     # ten points a decade, so that reading one point late moves the margin by about a degree
     frequency = np.logspace(3, 11, 81)
     pole1 = 100e3
-    low, high = 1e3, 1e11
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(two_pole(np.array([middle]), gain, pole1, pole2)[0]) > 1:
-            low = middle
-        else:
-            high = middle
-    expected = 180 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+    low, expected = unity_crossing(gain, pole1, pole2, 1e3, 1e11)
     margin, found = phase_margin(frequency, two_pole(frequency, gain, pole1, pole2))
     assert margin == pytest.approx(expected, abs=0.1)
     assert found == pytest.approx(low, rel=3e-3)
