@@ -9,8 +9,11 @@ design carries and the row or run of this project that covers it. Rows are
 those of ``signoff/swathread.toml`` and its locked limits.
 
 The crossing corners (``make crossings``, run of 2026-12-22 16:41 UTC with
-the extracted discriminator) added no case, because every block's shortest
-bench met its rows at all six crossings.
+the first extracted discriminator) added no case, because every block's
+shortest bench met its rows at all six crossings. With the limiting
+discriminator (run of 2026-12-23 00:35 UTC) the crossing ss_rclow_cold misses
+the offset and 72 fC rows, which stay listed as missed (Design failures,
+section "Crossing with low passives and slow transistors, cold").
 
 .. list-table::
    :header-rows: 1

@@ -279,3 +279,18 @@ gain ahead of the first inverter is too low for the inverter's trip
 mismatch. Meeting both needs more gain per unit of node capacitance than
 these stages give at 1.62 V in the slow corner, for example a drawn cell whose
 internal nodes carry much less than the 20 fF estimated for each.
+
+Crossing with low passives and slow transistors, cold
+-----------------------------------------------------
+
+``make crossings`` (run of 2026-12-23 00:35 UTC, page ``doc/crossings.rst``)
+found the limiting discriminator's nominal trip point at -6.37 mV at
+ss_rclow_cold (slow transistors, low resistors and capacitors, 1.62 V,
+0 C), outside the +-5 mV bound of the crossing row, and a 72 fC pulse with a
+79.9 mV peak at DIN gave no hit in the yield bench there. Every locked corner
+and the five other crossings are met. On a slow ramp of the schematic at that
+crossing the release lies only 0.3 mV above VTH, and the single-ended stage's
+output idles 0.1 V above its tail, so the pair device that carries the idle
+current is in triode. A mirror of regular devices, a second inverter of the
+first one's length and a replica with twice the pull-up each moved the trip
+point by less than 1 mV. The case is not mended and is listed as missed.
