@@ -251,8 +251,12 @@ small transistor decks (Q1 to Q5). No requirement was eased.
      - moderate
      - Every mirror unit is 16/1 (V_dsat about 75 mV). The first stage's
        output common mode is set by one shared resistor from VDD (5.2 um
-       long), so both tails and the pair device that carries the idle
-       current keep at least 50 mV above V_dsat at 1.62 V in ss_cold and at
-       1.98 V in ff_cold.
+       long), so both tails keep at least 50 mV above V_dsat at 1.62 V in
+       ss_cold and at 1.98 V in ff_cold. The pair device of the single-ended
+       stage that carries the idle current still rests in triode at 1.62 V
+       in ss_cold (V_DS 0.09 V against V_dsat 0.14 V on the schematic),
+       because the first inverter's trip level, where that output rests,
+       falls to 0.44 V there. It fires and releases at every locked corner,
+       but this is open, and the crossing ss_rclow_cold fails with it.
      - Rows function, yield_72fc and recovery in ss_cold, and the crossing
        runs at slow and cold (``make crossings``).
