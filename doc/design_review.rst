@@ -144,8 +144,10 @@ small transistor decks (Q1 to Q5). No requirement was eased.
        own tail currents: a resistor-loaded first stage, then a mirror-loaded
        single-ended stage whose output returns through 6.5 kOhm to a replica
        of the first inverter's trip level, so it rests 0.17 to 0.19 V below
-       that trip at idle and no gain-path node rests at a rail. The code is
-       chosen again at typical.
+       that trip at idle and no gain-path node rests at a rail. The code was
+       chosen again at typical (17). The threshold scan gives an excess of
+       10.5 fC over the DAC level at tt (17 fC before), still over the 4 fC
+       budget, so that check stays listed as missed with row sense.
      - Row sense. The scan page's row threshold_excess (effective threshold
        within 4 fC of the DAC level at tt). The channel bench's
        ``disc_delay_72_ns``, ``disc_delay_480_ns``, ``release_72_ns`` and
