@@ -42,12 +42,12 @@ threshold: venv layout
 	python3 -m swathread.threshold signoff/swathread.toml benches/threshold.inc
 
 results: venv
-	python3 -m swathread.results build/signoff/swathread/report.json README.md "$(WHERE)"
-	python3 -m swathread.results build/signoff/disc/report.json README.md "$(WHERE)"
+	python3 -m swathread.results build/signoff/swathread/report.json README.md '$(WHERE)'
+	python3 -m swathread.results build/signoff/disc/report.json README.md '$(WHERE)'
 
 # characteristics tables of the datasheet, from the last signoff run of the channel
 datasheet: venv
-	python3 -m swathread.datasheet build/signoff/swathread signoff/swathread.toml doc/datasheet.rst "$(WHERE)"
+	python3 -m swathread.datasheet build/signoff/swathread signoff/swathread.toml doc/datasheet.rst '$(WHERE)'
 
 # long runs outside CI, each writing its page in doc/
 # The page is written when signoff judged the rows (status 0 or 1), so a missed
