@@ -14,7 +14,7 @@ xmt8 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=1
 xm1 OUTN INP tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.9 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xm2 OUTP INN tail VSS sky130_fd_pr__nfet_01v8 w=24 l=0.9 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* loads, gain of three at 0.2 ns
+* loads, gain of about 2.3 at 0.2 ns
 xr1 OUTN cm VSS sky130_fd_pr__res_high_po w=1 l=11
 xr2 OUTP cm VSS sky130_fd_pr__res_high_po w=1 l=11
 
