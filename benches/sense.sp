@@ -2,23 +2,11 @@ disc sensitivity, 4 mV of overdrive for 1 ns and for 100 ns after idling 48 mV a
 
 .include $ROOT/ip/disc.spice
 .include $ROOT/ip/dac.spice
-.include $ROOT/benches/code.inc
+.include $ROOT/benches/pins.inc
 
 vdd vdd 0 {vdd}
 
 * threshold from the dac at the committed code, with its pins as in the channel
-vvref vrefsource 0 {vref}
-rvref vrefsource vref 1k
-vcode0 code0 0 {th0*vdd}
-vcode1 code1 0 {th1*vdd}
-vcode2 code2 0 {th2*vdd}
-vcode3 code3 0 {th3*vdd}
-vcode4 code4 0 {th4*vdd}
-rcode0 code0 th0 10k
-rcode1 code1 th1 10k
-rcode2 code2 th2 10k
-rcode3 code3 th3 10k
-rcode4 code4 th4 10k
 xdac vref th0 th1 th2 th3 th4 inp vdd 0 dac
 
 * INN levels are taken against the settled threshold, which the first
