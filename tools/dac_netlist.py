@@ -32,9 +32,9 @@ for b in range(5):
     out.append(mos(f"ni{b}", f"thb{b}", f"TH{b}", "VSS", "VSS", "nfet_01v8", 0.5, 0.15))
 out.append("")
 out.append("* selection tree, lsb first")
-out.append("* each pfet pair sits in its own well tied to the pair's output. with the wells at VDD both")
-out.append("* devices are near threshold at 0.85 V in ss at 1.62 V and the tree takes microseconds to settle.")
-out.append("* minimum length is safe because every off gate has at least 0.7 V of reverse drive")
+out.append("* each pfet pair sits in its own well tied to the pair's output. low-threshold pfets,")
+out.append("* because regular ones pass 0.85 V near threshold at ss_cold and tripled the filter's")
+out.append("* settling; 8/0.35 keeps the five levels near 10 kOhm there")
 names = ["t", "a", "b", "c", "d", "sel"]
 count = 32
 for b in range(5):
@@ -43,16 +43,17 @@ for b in range(5):
         o = dst if b == 4 else f"{dst}{j}"
         i0, i1 = f"{src}{2*j}", f"{src}{2*j+1}"
         out.append(mos(f"n{b}_{2*j}", o, f"thb{b}", i0, "VSS", "nfet_01v8", 1, 0.15))
-        out.append(mos(f"p{b}_{2*j}", o, f"TH{b}", i0, o, "pfet_01v8", 8, 0.15))
+        out.append(mos(f"p{b}_{2*j}", o, f"TH{b}", i0, o, "pfet_01v8_lvt", 8, 0.35))
         out.append(mos(f"n{b}_{2*j+1}", o, f"TH{b}", i1, "VSS", "nfet_01v8", 1, 0.15))
-        out.append(mos(f"p{b}_{2*j+1}", o, f"thb{b}", i1, o, "pfet_01v8", 8, 0.15))
+        out.append(mos(f"p{b}_{2*j+1}", o, f"thb{b}", i1, o, "pfet_01v8_lvt", 8, 0.35))
     count //= 2
     if b < 4:
         out.append("")
 out.append("")
 out.append("* output filter, 20 pF in four units against discriminator kickback")
-out.append("* 45 kOhm and 20 pF give about 1 us, the time constant of the ac coupling")
-out.append("xrf sel VTH VSS sky130_fd_pr__res_high_po w=0.35 l=49")
+out.append("* 34 kOhm with the string and the tree give about 0.9 us with 20 pF at tt, near the")
+out.append("* ac coupling's 1 us, and settle to 0.5 mV within 11.5 us of power-up at ss_cold")
+out.append("xrf sel VTH VSS sky130_fd_pr__res_high_po w=0.35 l=36")
 for unit in range(4):
     out.append(f"xcf{unit} VTH VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85")
 out.append("")
