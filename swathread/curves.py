@@ -24,7 +24,8 @@ from swathread.table import read_table
 SIZE, DPI = (6, 3.6), 100
 MAKERS = {"width": "make record-width record-rate", "walk": "make record-width record-rate", "scan": "make scan"}
 THRESHOLD = "benches/threshold.inc"
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green",
+           "ss_rclow_cold": "tab:orange"}
 
 
 def stamp(run):

@@ -93,6 +93,6 @@ def test_bench_runs_at_the_corners_of_its_rows():
     entries = [{"figure": "power.p_mw", "corners": ["tt"]}, {"figure": "channel.wrong", "corners": ["tt"]},
                {"figure": "channel.wrong"}]
     assert bench_corners(entries, "power") == {"tt"}
-    assert bench_corners(entries, "channel") == {"tt", "ss_hot", "ss_cold", "ff_cold"}
+    assert bench_corners(entries, "channel") == {"tt", "ss_hot", "ss_cold", "ff_cold", "ss_rclow_cold"}
     with pytest.raises(MeasureError):
         bench_corners(entries, "model")

@@ -374,8 +374,8 @@ def test_width_page_gives_model_and_transistors(tmp_path):
     assert ["ss_hot", "240", "12.7", "14", "-9.29", "3", "3"] in rows
     assert ["ff_cold", "8.16", "20.4", "-0.44", "238 to 240", "1.7"] in rows
     assert rows[1][:4] == ["width_72", rows[1][1], "at most 10", "%"]
-    assert rows[1][4:] == ["9.33 (met)"] * 4
-    assert rows[3][4:] == ["12.5 (missed)"] * 4
+    assert rows[1][4:] == ["9.33 (met)"] * 5
+    assert rows[3][4:] == ["12.5 (missed)"] * 5
     assert "The row width_480 (at most 10 %) is missed at tt (12.5 %), ss_hot (12.5 %)" in flat
     assert "commit 0123456789ab with 2 files changed or not yet committed" in flat
     assert "2025-03-04 05:06 UTC" in flat
