@@ -301,12 +301,12 @@ VTH settling after power-up
 From a power-up with every node at 0 V (bench settle), VTH came within
 0.5 mV of its final value only after 25.4 us at ss_cold and 11.6 us at tt,
 longer than the 23 us that the channel bench waits. The regular PMOS gates
-of the tree pass about 0.85 V near their threshold at 1.62 V and 0 C, and
-together with the string's own impedance they lengthened the filter's time
-constant to about 3 us. With pfet_01v8_lvt gates (8/0.35) the settling fell
-to 13.0 us, still over the 11.5 us budget, because the string (about
-10 kOhm at code 17) and the tree (about 7 kOhm) add to the 45 kOhm filter
-resistor. The filter resistor is now 34 kOhm (0.35/36), which with the
+of the tree pass about 0.85 V near their threshold at 1.62 V and 0 C, so
+the effective time constant was about 3.3 us (0.85 V takes 7.4 time
+constants to come within 0.5 mV). With pfet_01v8_lvt gates (8/0.35) the
+settling fell to 13.0 us, still over the 11.5 us budget, because the string
+(about 10 kOhm at code 17, from its unit resistors) and the tree add to the
+45 kOhm filter resistor. The filter resistor is now 34 kOhm (0.35/36), which with the
 string and the tree keeps the filter near the coupling's 1 us at tt. Power-up
 settling is 6.0 to 10.7 us over the five corners, and a code step settles in
 3.4 to 6.1 us (schematic, ``signoff sim`` of bench settle at each corner).
