@@ -1,12 +1,20 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CHANNEL_RUN := build/signoff/swathread.sim.channel/spec/channel/tt
+
+# make sim runs the channel at one locked corner, with the committed threshold code unless CODE is given
+CORNER ?= tt
+CODE ?=
+CHANNEL_BENCH := build/signoff/swathread.sim.channel/spec/channel
+SIM_PLOT = build/channel_$(CORNER)$(if $(CODE),_code$(CODE)).png
+
+# cores of the long runs: threshold, scan, crossings and records-run
+JOBS ?= 4
 
 # python packages live in build/venv, rebuilt when requirements.txt changes
 SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim test pytest signoff threshold threshold-code results datasheet venv model
+.PHONY: sim sim-choice test pytest signoff threshold threshold-code results datasheet venv model
 
 venv: $(VENV)/ready
 
@@ -19,10 +27,15 @@ $(VENV)/ready: requirements.txt
 threshold-code: venv
 	python3 -m swathread.code benches/threshold.inc
 
-sim: venv threshold-code layout model
-	signoff sim signoff/swathread.toml channel --corner tt
-	python3 -m swathread.plot $(CHANNEL_RUN)/hit.dat build/channel_tt.png
-	@echo "plot: build/channel_tt.png"
+# a corner or code that the run would not take stops here, before the layout and the run
+sim-choice: venv
+	python3 -m swathread.corners signoff/swathread.toml '$(CORNER)'
+	$(if $(CODE),python3 -m swathread.code --code '$(CODE)')
+
+sim: sim-choice threshold-code layout model
+	signoff sim signoff/swathread.toml channel --corner '$(CORNER)' $(if $(CODE),--at 'code=$(CODE)')
+	python3 -m swathread.plot $(CHANNEL_BENCH) '$(SIM_PLOT)'
+	@echo "plot: $(SIM_PLOT)"
 
 test: pytest signoff
 
@@ -39,7 +52,7 @@ signoff: venv threshold-code layout model
 	@cat signoff/pending
 
 threshold: venv layout
-	python3 -m swathread.threshold signoff/swathread.toml benches/threshold.inc
+	python3 -m swathread.threshold -j $(JOBS) signoff/swathread.toml benches/threshold.inc
 
 results: venv
 	python3 -m swathread.results build/signoff/swathread/report.json README.md '$(WHERE)'
@@ -55,12 +68,12 @@ datasheet: venv
 .PHONY: crossings scan
 
 crossings: venv threshold-code layout
-	signoff run benches/crossings.toml --only spec -j 4; status=$$?; \
+	signoff run benches/crossings.toml --only spec -j $(JOBS); status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	python3 -m swathread.crossings benches/crossings.toml build/signoff/crossings doc/crossings.rst && exit $$status
 
 scan: venv threshold-code layout
-	signoff run benches/scan.toml --only spec -j 4; status=$$?; \
+	signoff run benches/scan.toml --only spec -j $(JOBS); status=$$?; \
 	if [ $$status -gt 1 ]; then exit $$status; fi; \
 	python3 -m swathread.scan benches/scan.toml build/signoff/scan benches/threshold.inc doc/scan.rst && exit $$status
 
@@ -110,10 +123,9 @@ ip/dac.spice: tools/dac_netlist.py
 .PHONY: records-run record-width record-rate plots
 
 RECORDS := build/signoff/records
-RECORD_JOBS ?= 4
 
 records-run: venv threshold-code layout model
-	signoff run benches/records.toml --only spec -j $(RECORD_JOBS); echo $$? > build/records.status
+	signoff run benches/records.toml --only spec -j $(JOBS); echo $$? > build/records.status
 
 record-width: records-run
 	@status=$$(cat build/records.status); if [ $$status -gt 1 ]; then exit $$status; fi; \
@@ -131,5 +143,5 @@ plots: venv
 	python3 -m swathread.curves width benches/records.toml $(RECORDS) doc/width_charge.png
 	python3 -m swathread.curves walk benches/records.toml $(RECORDS) doc/walk.png
 	python3 -m swathread.curves scan benches/scan.toml build/signoff/scan doc/scan_threshold.png
-	$(MAKE) sim
+	$(MAKE) sim CORNER=tt CODE=
 	cp build/channel_tt.png doc/channel_tt.png

@@ -3,3 +3,7 @@
 
 class MeasureError(Exception):
     """A bench file that is missing, empty or unreadable, or a waveform with no answer."""
+
+
+class ConfigError(MeasureError):
+    """A threshold code, configuration, report or command line that no measurement can start from."""

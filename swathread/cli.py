@@ -2,24 +2,30 @@ import os
 import sys
 from pathlib import Path
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 
 
 def run_folder(argv):
     """The bench's run folder: the first argument, else $SIGNOFF_DIR."""
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise MeasureError("no run folder given and SIGNOFF_DIR is not set")
+        raise ConfigError("no run folder given and SIGNOFF_DIR is not set")
     path = Path(folder)
     if not path.is_dir():
-        raise MeasureError(f"{path}: not a folder")
+        raise ConfigError(f"{path}: not a folder")
     return path
 
 
 def guarded(main, argv):
-    """Run a measurement; a missing or garbled input ends it with exit status 1 and no figure."""
+    """Run a command and end it with one line on stderr and a non-zero status if it fails.
+
+    A configuration error exits with 2, a failed measurement with 1, and neither prints a figure.
+    """
     try:
         main(argv)
+    except ConfigError as error:
+        print(f"configuration error: {error}", file=sys.stderr)
+        return 2
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1

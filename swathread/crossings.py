@@ -5,7 +5,7 @@
 import sys
 from pathlib import Path
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
 from swathread.specrun import figure, list_table, load, run_words
 
@@ -104,7 +104,7 @@ def page(run):
 
 def main(argv):
     if len(argv) != 3:
-        raise MeasureError("usage: python3 -m swathread.crossings CONFIG RUN_FOLDER PAGE")
+        raise ConfigError("usage: python3 -m swathread.crossings CONFIG RUN_FOLDER PAGE")
     config, folder, target = argv
     text = page(load(config, folder))
     Path(target).write_text(text)

@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
 from swathread.post import SCAN_FC
 from swathread.pulse import analyse
@@ -119,11 +119,11 @@ def scan_plot(run, folder, target):
 
 def main(argv):
     if len(argv) != 4 or argv[0] not in ("width", "walk", "scan"):
-        raise MeasureError("usage: python3 -m swathread.curves width|walk|scan CONFIG RUN_FOLDER PNG")
+        raise ConfigError("usage: python3 -m swathread.curves width|walk|scan CONFIG RUN_FOLDER PNG")
     kind, config, folder, target = argv
     report = Path(folder) / "report.json"
     if not report.is_file():
-        raise MeasureError(f"{report}: no such report, so {MAKERS[kind]} must run first")
+        raise ConfigError(f"{report}: no such report, so {MAKERS[kind]} must run first")
     run = load(config, folder)
     if kind == "width":
         record_plot(run, folder, "width_ns", "HIT width (ns)", target)

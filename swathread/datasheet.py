@@ -14,7 +14,7 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
 from swathread.results import drawn_netlist
 from swathread.specrun import list_table
@@ -107,7 +107,7 @@ def bench_corners(entries, bench):
         if entry["figure"].split(".")[0] == bench:
             corners.update(entry.get("corners", CORNERS))
     if not corners:
-        raise MeasureError(f"no row reads bench {bench}")
+        raise ConfigError(f"no row reads bench {bench}")
     return corners
 
 
@@ -117,7 +117,7 @@ def row_names(config):
     while pending:
         path = pending.pop()
         if not path.is_file():
-            raise MeasureError(f"{path}: no such configuration")
+            raise ConfigError(f"{path}: no such configuration")
         settings = tomllib.loads(path.read_text())
         for entry in settings.get("spec", []):
             rows[entry.get("about", entry["name"])] = entry
@@ -154,7 +154,7 @@ def spec_table(spec, config):
             raise MeasureError(f"{spec / 'table.md'}: {len(cells)} columns in: {line}")
         about, limit, worst, unit, where, _least, _greatest, status = cells
         if about not in entries:
-            raise MeasureError(f"{spec / 'table.md'}: row {about!r} is not in {config}")
+            raise ConfigError(f"{spec / 'table.md'}: row {about!r} is not in {config}")
         typical = typical_of(spec / "values.csv", entries[about])
         out.append([about, limit, "not run" if typical is None else f"{typical:.4g}", worst or "none", where, unit, status])
     return out
@@ -164,7 +164,7 @@ def characteristics(folder, config, where=""):
     folder = Path(folder)
     report_path = folder / "report.json"
     if not report_path.is_file():
-        raise MeasureError(f"{report_path}: no such report")
+        raise ConfigError(f"{report_path}: no such report")
     report = json.loads(report_path.read_text())
     spec = folder / "spec"
     stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc)
@@ -207,13 +207,15 @@ def characteristics(folder, config, where=""):
 
 
 def main(argv):
+    if len(argv) < 3:
+        raise ConfigError("usage: python3 -m swathread.datasheet RUN_FOLDER CONFIG DATASHEET [WHERE]")
     folder, config, datasheet, *where = argv
     path = Path(datasheet)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
+        raise ConfigError(f"{path}: no such file")
     text = path.read_text()
     if BEGIN not in text or END not in text:
-        raise MeasureError(f"{path}: markers not found")
+        raise ConfigError(f"{path}: markers not found")
     new = characteristics(folder, config, " ".join(where))
     head, rest = text.split(BEGIN, 1)
     _old, tail = rest.split(END, 1)

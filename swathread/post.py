@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded, run_folder
 from swathread.noise import enc_fc, jitter_s, rms
 from swathread.pulse import analyse, edge_ns, is_wrong, kick_mv, switching_ns
@@ -225,7 +225,7 @@ BENCHES = {"channel": channel, "yield": yield_, "recovery": recovery,
 
 def main(argv):
     if not argv or argv[0] not in BENCHES:
-        raise MeasureError(f"first argument must be one of {', '.join(BENCHES)}")
+        raise ConfigError(f"first argument must be one of {', '.join(BENCHES)}")
     BENCHES[argv[0]](run_folder(argv[1:]))
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded, run_folder
 from swathread.pulse import analyse
 from swathread.specrun import figure, list_table, load, run_words
@@ -544,7 +544,7 @@ def command(kind, argv):
 
 def write_page(kind, argv):
     if len(argv) != 3:
-        raise MeasureError(f"usage: python3 -m swathread.records {kind}-page CONFIG RUN_FOLDER PAGE")
+        raise ConfigError(f"usage: python3 -m swathread.records {kind}-page CONFIG RUN_FOLDER PAGE")
     config, folder, target = argv
     text = (width_page if kind == "width" else rate_page)(load(config, folder), folder)
     Path(target).write_text(text)
@@ -555,7 +555,7 @@ def main(argv):
     actions = {"width": lambda rest: command("width", rest), "rate": lambda rest: command("rate", rest),
                "width-page": lambda rest: write_page("width", rest), "rate-page": lambda rest: write_page("rate", rest)}
     if not argv or argv[0] not in actions:
-        raise MeasureError(f"first argument must be one of {', '.join(actions)}")
+        raise ConfigError(f"first argument must be one of {', '.join(actions)}")
     actions[argv[0]](argv[1:])
 
 

@@ -15,7 +15,7 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
 
 
@@ -34,7 +34,7 @@ def rows_of(config_path):
     while pending:
         path = pending.pop()
         if not path.is_file():
-            raise MeasureError(f"{path}: no such configuration")
+            raise ConfigError(f"{path}: no such configuration")
         settings = tomllib.loads(path.read_text())
         for spec in settings.get("spec", []):
             rows[spec["name"]] = spec["figure"].split(".")[0]
@@ -61,7 +61,7 @@ def drawn_sentence(spec_folder, config_path, measured):
     kinds = {"extracted": [], "schematic": [], "absent": []}
     for name in measured:
         if name not in rows:
-            raise MeasureError(f"row {name} is in the run but not in {config_path}")
+            raise ConfigError(f"row {name} is in the run but not in {config_path}")
         kinds[drawn_netlist(spec_folder, rows[name])].append(name)
     words = []
     if kinds["extracted"]:
@@ -99,9 +99,15 @@ def check_lines(report):
 def table(report_path, where="", config_folder=Path("signoff")):
     report_path = Path(report_path)
     if not report_path.is_file():
-        raise MeasureError(f"{report_path}: no such report")
-    report = json.loads(report_path.read_text())
+        raise ConfigError(f"{report_path}: no such report")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{report_path}: not JSON ({error})") from None
     spec = report_path.parent / "spec"
+    for path in (spec / "table.md", spec / "values.csv"):
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
     rows = (spec / "table.md").read_text().strip().splitlines()
     with open(spec / "values.csv", newline="") as handle:
         values = list(csv.DictReader(handle))
@@ -122,12 +128,16 @@ def table(report_path, where="", config_folder=Path("signoff")):
 
 
 def main(argv):
+    if len(argv) < 2:
+        raise ConfigError("usage: python3 -m swathread.results REPORT_JSON README [WHERE]")
     report, readme, *where = argv
+    if not Path(readme).is_file():
+        raise ConfigError(f"{readme}: no such file")
     text = Path(readme).read_text()
     new = table(report, " ".join(where))
     begin, end = new.splitlines()[0], new.splitlines()[-1]
     if begin not in text or end not in text:
-        raise MeasureError(f"{readme}: markers {begin} and {end} not found")
+        raise ConfigError(f"{readme}: markers {begin} and {end} not found")
     head, rest = text.split(begin, 1)
     _old, tail = rest.split(end, 1)
     Path(readme).write_text(head + new + tail)

@@ -9,7 +9,7 @@ import statistics
 import sys
 from pathlib import Path
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
 from swathread.code import read_code
 from swathread.specrun import commit_words, figure, list_table, load, run_words, source_commit
@@ -24,9 +24,9 @@ def committed_code(include, inputs):
     code = read_code(include)
     ran = inputs.get(include.as_posix())
     if ran is None:
-        raise MeasureError(f"the report does not list {include} among its inputs")
+        raise ConfigError(f"the report does not list {include} among its inputs")
     if ran != hashlib.sha256(include.read_bytes()).hexdigest():
-        raise MeasureError(f"{include} has changed since the run")
+        raise ConfigError(f"{include} has changed since the run")
     return code
 
 
@@ -105,7 +105,7 @@ def page(run, code, commit):
 
 def main(argv):
     if len(argv) != 4:
-        raise MeasureError("usage: python3 -m swathread.scan CONFIG RUN_FOLDER INCLUDE PAGE")
+        raise ConfigError("usage: python3 -m swathread.scan CONFIG RUN_FOLDER INCLUDE PAGE")
     config, folder, include, target = argv
     run = load(config, folder)
     text = page(run, committed_code(include, run.inputs), source_commit(run.inputs))

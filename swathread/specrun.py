@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.results import drawn_netlist
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -78,15 +78,15 @@ class SpecRun:
 def read_config(path):
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such configuration")
+        raise ConfigError(f"{path}: no such configuration")
     try:
         config = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"{path}: not TOML ({error})") from None
+        raise ConfigError(f"{path}: not TOML ({error})") from None
     if "include" in config:
-        raise MeasureError(f"{path}: includes another file, which this reader does not follow")
+        raise ConfigError(f"{path}: includes another file, which this reader does not follow")
     if not config.get("corner") or not config.get("spec"):
-        raise MeasureError(f"{path}: needs [[corner]] and [[spec]] entries")
+        raise ConfigError(f"{path}: needs [[corner]] and [[spec]] entries")
     return config
 
 
@@ -235,7 +235,7 @@ def load(config_path, folder):
     folder = Path(folder)
     report_path = folder / "report.json"
     if not report_path.is_file():
-        raise MeasureError(f"{report_path}: no such report")
+        raise ConfigError(f"{report_path}: no such report")
     try:
         report = json.loads(report_path.read_text())
     except json.JSONDecodeError as error:
@@ -247,7 +247,7 @@ def load(config_path, folder):
             raise MeasureError(f"{report_path}: no {key!r}")
     name = config.get("name", Path(config_path).stem)
     if report["name"] != name:
-        raise MeasureError(f"{report_path}: a run of {report['name']!r}, not of {name!r}")
+        raise ConfigError(f"{report_path}: a run of {report['name']!r}, not of {name!r}")
     spec = report["checks"].get("spec")
     if not isinstance(spec, dict) or "status" not in spec:
         raise MeasureError(f"{report_path}: no spec check")

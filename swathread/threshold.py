@@ -1,6 +1,6 @@
 """Threshold scan at typical and the committed code.
 
-    python3 -m swathread.threshold CONFIG INCLUDE
+    python3 -m swathread.threshold -j JOBS CONFIG INCLUDE
 
 Runs the scurve bench (one 48 fC pulse) at every code and writes the highest
 code that still fires into INCLUDE, with the scan that chose it.
@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
 from swathread.code import CODES
 from swathread.results import drawn_netlist
@@ -18,9 +18,9 @@ from swathread.results import drawn_netlist
 LINE = re.compile(r"^scurve tt code=(\d+)\S*: (.*)$")
 
 
-def scan(config):
+def scan(config, jobs):
     # without a cap signoff starts all 32 codes at once
-    command = ["signoff", "sim", config, "scurve", "--corner", "tt", "-j", "4",
+    command = ["signoff", "sim", config, "scurve", "--corner", "tt", "-j", str(jobs),
                "--at", "code=" + ",".join(str(code) for code in CODES)]
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout, end="")
@@ -51,9 +51,15 @@ def choose(hits):
     return code
 
 
+def arguments(argv):
+    if len(argv) != 4 or argv[0] != "-j" or not argv[1].isdigit() or int(argv[1]) < 1:
+        raise ConfigError("usage: python3 -m swathread.threshold -j JOBS CONFIG INCLUDE, with JOBS a positive integer")
+    return int(argv[1]), argv[2], argv[3]
+
+
 def main(argv):
-    config, include = argv
-    command, hits = scan(config)
+    jobs, config, include = arguments(argv)
+    command, hits = scan(config, jobs)
     code = choose(hits)
     name = Path(config).stem
     drawn = drawn_netlist(Path(f"build/signoff/{name}.sim.scurve/spec"), "scurve")

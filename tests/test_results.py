@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from swathread import MeasureError
+from swathread import ConfigError, MeasureError
 from swathread.results import check_lines, short, drawn_netlist, main, markers, rows_of, table
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -99,11 +99,15 @@ def test_missing_report_fails(tmp_path):
         table(tmp_path / "report.json")
 
 
-def test_readme_without_markers_is_left_alone(tmp_path):
+def test_readme_without_markers_is_left_alone(tmp_path, monkeypatch):
     report = write_run(tmp_path / "run", {"loop": "* csa", "offset": "* disc"})
+    write_config(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "chan.toml").write_text((tmp_path / "chan.toml").read_text())
+    monkeypatch.chdir(tmp_path)
     readme = tmp_path / "README.md"
     readme.write_text("# title\n")
-    with pytest.raises(MeasureError):
+    with pytest.raises(ConfigError, match="markers"):
         main([str(report), str(readme)])
     assert readme.read_text() == "# title\n"
 

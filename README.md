@@ -136,19 +136,64 @@ layout into `build/gds/disc.gds`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the channel bench at typical (power-up, then 24, 72, 240 and 480 fC) and plots DIN and HIT to `build/channel_tt.png`. |
+| `make sim` | Runs the channel bench at typical with the committed threshold code (power-up, then 24, 72, 240 and 480 fC), prints its figures and plots each pulse to `build/channel_tt.png`. |
+| `make sim CORNER=ss_hot CODE=12` | The same at another locked corner, with a threshold code in place of the committed one. The plot is `build/channel_ss_hot_code12.png`, and its title names the corner and the code. Either variable may be given alone. |
 | `make model` | Compiles the Verilog-A model `model/swathread.va` with OpenVAF into `build/swathread.osdi`. |
 | `make test` | Runs the measurement tests (pytest, one BLAS thread), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
-The plot in `doc/channel_tt.png` names the `make sim` run that made it.
+`CORNER` must name one of the locked corners of `signoff/swathread.limits.toml`.
+Every corner holds VREF at 0.9 V and IREF at 10 uA.
+
+| Corner | Transistors | Resistors and capacitors | VDD (V) | Temperature (C) |
+|---|---|---|---|---|
+| tt | tt | typical | 1.8 | 27 |
+| ss_hot | ss | high | 1.62 | 85 |
+| ss_cold | ss | high | 1.62 | 0 |
+| ff_cold | ff | low | 1.98 | 0 |
+| ss_rclow_cold | ss | low | 1.62 | 0 |
+
+`CODE` must be an integer from 0 to 31, written in digits. Both variables are
+checked before the layout is drawn, and a wrong one stops the target with a
+message that names the values allowed.
+
+The channel bench prints the figures below. Each pulse is judged from its
+start to the start of the next pulse, or to the end of the run after the
+480 fC pulse. A 24 fC pulse that fires adds its own delay and width.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| `delay_72_ns`, `delay_240_ns`, `delay_480_ns` | ns | From the start of the input pulse to HIT rising through VDD/2. |
+| `width_72_ns`, `width_240_ns`, `width_480_ns` | ns | From that rise of HIT to its next fall through VDD/2. |
+| `wrong` | count | Pulses handled wrongly: the 24 fC pulse fires, a larger pulse does not give exactly one rise and one fall, or HIT is high when a pulse starts. |
+| `hit_rise_ns`, `hit_fall_ns` | ns | Rise from 10 to 90 % and fall from 90 to 10 % of VDD at 240 fC, into the bench load of 2 pF and a `sky130_fd_sc_hd__buf_1`. |
+| `disc_delay_72_ns`, `disc_delay_480_ns` | ns | From DIN falling through VTH to HIT rising through VDD/2. |
+| `release_72_ns`, `release_480_ns` | ns | From DIN rising back past VTH + 5 mV to HIT falling through VDD/2. It is negative where HIT falls first. |
+| `vth_kick_72_mv`, `vth_kick_480_mv` | mV | Largest excursion of VTH, of either sign, from its value at the start of the pulse. |
+| `gain_mv_fc` | mV/fC | Depth of DIN below its value at the start of the 72 fC pulse, divided by 72 fC. |
+| `headroom_min_mv` | mV | Least value of VDD minus REG, the regulated node of the CSA, during the 480 fC pulse. |
+
+The plot has one column for each pulse. It shows 40 ns from 2 ns before the
+pulse, DIN and VTH above and HIT below, with the delay and width of HIT over
+its panel. The plot in `doc/channel_tt.png` names the `make sim` run that
+made it.
 
 The threshold code in `benches/threshold.inc` must be an integer from 0 to
 31. Every target that runs benches checks it first (`make threshold-code`),
 and every deck that includes `benches/code.inc` stops on any other code with
 a message that names it, also when signoff sets the code with `--at code=`.
 
+The Python commands of the project end with one line on stderr when they
+fail. A threshold code, corner, configuration, report or argument that they
+cannot start from gives `configuration error: ...` and exit status 2. A bench
+file that is missing or garbled, or a waveform with no answer, gives
+`measurement failed: ...` and exit status 1.
+
 Longer runs stay outside CI. Each writes its result into `doc/` by its
-generator and names the run that made it, misses included.
+generator and names the run that made it, misses included. The Make variable
+`JOBS` sets how many simulations `make threshold`, `make scan`, `make crossings`
+and the records run at once (`-j` of signoff, 4 by default). Each simulation
+takes one core, so `JOBS` must leave room for other work on a shared machine,
+for example `make scan JOBS=2`.
 
 | Command | What it does |
 |---|---|
@@ -157,11 +202,18 @@ generator and names the run that made it, misses included.
 | `make crossings` | Each block's shortest bench at the crossings of supply, temperature, transistor and passive corners that the locked corners skip (`doc/crossings.rst`). |
 | `make record-width` | Width and delay against charge from 72 to 480 fC in 2 fC steps on the model at every corner, with the transistor channel at 72, 240 and 480 fC (`doc/record_width.rst`, `doc/width_charge.png`, `doc/walk.png`). |
 | `make record-rate` | Baseline shift and width change under 240 fC at 10 MHz on the model at tt and ss_hot, with 20 pulses on transistors (`doc/record_rate.rst`). Both records come from one signoff run, so `make -k record-width record-rate` writes both pages even when a row is missed. |
-| `make plots` | Redraws the datasheet's plots from the last runs of the records and of `make scan`, then runs `make sim` for the channel plot. On a fresh clone it stops at once and names the target that must run first (`make record-width record-rate`, or `make scan`). |
+| `make plots` | Redraws the datasheet's plots from the last runs of the records and of `make scan`, then runs `make sim` at typical for the channel plot. On a fresh clone it stops at once and names the target that must run first (`make record-width record-rate`, or `make scan`). |
 | `make results WHERE="..."` | Rewrites the results tables of this README from the reports of the last `signoff run` of `signoff/swathread.toml` and `signoff/disc.toml` in `build/signoff`. |
 | `make datasheet WHERE="..."` | Rewrites the characteristics tables of `doc/datasheet.rst` from the last `signoff run` of the channel. |
 | `make layout` | Draws the discriminator from `layout/disc.tcl` in Magic into `build/gds/disc.gds`. Magic runs in a fresh folder under `build/gds`, and the last good GDS is replaced only by a non-empty one. A missing kit is named, and a failed run prints the end of `build/gds/magic.log`. |
 | `make layout-png` | Plots the drawn discriminator to `doc/disc_layout.png`. |
+
+The reports behind `make results` and `make datasheet` come from the
+`signoff run signoff/swathread.toml` and `signoff run signoff/disc.toml` that
+`make test` makes, on its own or from `.ci/run`. The channel's run takes about
+10 minutes on 8 cores. `make sim` and the other `signoff sim` runs write
+elsewhere under `build/signoff` and leave these reports alone, so the two
+targets follow the last `signoff run` that they describe.
 
 `WHERE` is free text that the generated run line carries after the command,
 to say how and where the run was made. In the tables above it names `.ci/run`
@@ -169,8 +221,6 @@ on a clean clone and the clone's commit. Without it the run line gives the
 command, the report's time and the verdict only. Make hands it to the shell
 in single quotes, so backticks in it stay text, and it must not contain a
 single quote.
-`make results` and `make datasheet` read the last reports under
-`build/signoff`, so they follow the `signoff run` that they describe.
 
 ## Sign-off
 
