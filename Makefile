@@ -14,7 +14,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim sim-choice test pytest signoff threshold threshold-code results datasheet venv model
+.PHONY: sim sim-choice test pytest signoff threshold threshold-code results datasheet venv model model-defaults
 
 venv: $(VENV)/ready
 
@@ -112,6 +112,14 @@ model: build/swathread.osdi
 build/swathread.osdi: model/swathread.va
 	mkdir -p build
 	openvaf --target_cpu generic model/swathread.va -o $@
+
+# defaults of the verilog-a model, refitted at tt and written into model/swathread.va
+MODEL_RUN := build/signoff/swathread.sim.model/spec/model/tt
+
+model-defaults: venv layout model
+	signoff sim signoff/swathread.toml model --corner tt
+	python3 -m swathread.defaults $(MODEL_RUN)/params.spice model/swathread.va
+	$(MAKE) model
 
 ip/dac.spice: tools/dac_netlist.py
 	python3 $< $@

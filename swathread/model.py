@@ -13,16 +13,19 @@ from pathlib import Path
 
 import numpy as np
 
-from swathread import MeasureError, fit
+from swathread import ConfigError, MeasureError, fit
 from swathread.cli import guarded, run_folder
 from swathread.pulse import analyse, crossings
+from swathread.records import number
 from swathread.table import column, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "model"
 BUFFER = "sky130_fd_sc_hd__buf_1"
 BUFFER_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-HIT_LOAD = 2e-12
+SURROUND = ROOT / "benches" / "surround.inc"
+# pin A of the buffer, from the kit's Liberty sky130_fd_sc_hd__tt_025C_1v80.lib (0.002103 pF)
+BUFFER_INPUT = 2.103e-15
 CHARGE_FC = 240.0
 
 # windows of the block decks, in s
@@ -50,11 +53,32 @@ PARAMETERS = ["gain_mv_fc", "tau_r", "tau_f", "tau_ac", "tau_mid", "vth_zero", "
 def environment(name):
     value = os.environ.get(name)
     if not value:
-        raise MeasureError(f"{name} is not set; run this as signoff's command bench")
+        raise ConfigError(f"{name} is not set; run this as signoff's command bench")
     path = Path(value)
     if not path.is_file():
-        raise MeasureError(f"{name}: {path} is not a file")
+        raise ConfigError(f"{name}: {path} is not a file")
     return path
+
+
+def hit_load(path=SURROUND):
+    """Capacitance on HIT in a bench surround: its capacitor to ground plus the buffer's input, in F."""
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such file")
+    capacitors, buffers = [], 0
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 4 or "hit" not in (field.lower() for field in fields[1:3]):
+            continue
+        name = fields[0].lower()
+        if name.startswith("c") and {fields[1].lower(), fields[2].lower()} == {"hit", "0"}:
+            capacitors.append(number(fields[3]))
+        elif name.startswith("x") and fields[1].lower() == "hit" and fields[-1] == BUFFER:
+            buffers += 1
+    if len(capacitors) != 1 or buffers != 1:
+        raise ConfigError(f"{path}: HIT load is not one capacitor to ground and one {BUFFER} "
+                          f"({len(capacitors)} capacitors, {buffers} buffers)")
+    return capacitors[0] + BUFFER_INPUT
 
 
 def buffer_cell(folder):
@@ -64,10 +88,10 @@ def buffer_cell(folder):
         return path
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
-        raise MeasureError("PDK_ROOT is not set, so the HIT load's buffer can't be found")
+        raise ConfigError("PDK_ROOT is not set, so the HIT load's buffer can't be found")
     library = Path(pdk) / BUFFER_LIBRARY
     if not library.is_file():
-        raise MeasureError(f"{library}: no such file")
+        raise ConfigError(f"{library}: no such file")
     lines, inside = [], False
     with library.open() as source:
         for line in source:
@@ -138,7 +162,7 @@ def run_deck(folder, name, lines, buf=False):
 def body(name):
     path = BENCHES / f"{name}.sp"
     if not path.is_file():
-        raise MeasureError(f"{path}: no such deck")
+        raise ConfigError(f"{path}: no such deck")
     return path.read_text().splitlines()
 
 
@@ -190,9 +214,10 @@ def disc_fit(folder):
     large = part(table, (DISC_STEPS[0] - 5e-9, DISC_STEPS[0] + DISC_STEP_WINDOW))
     low = float(hit[large][0])
     high = float(hit[large].max())
-    r_hit = fit.rise_time(time[large], hit[large], low, high) / (fit.LN9 * HIT_LOAD)
+    load = hit_load()
+    r_hit = fit.rise_time(time[large], hit[large], low, high) / (fit.LN9 * load)
 
-    dynamics = fit.fit_disc(steps, trip, trip + hyst, r_hit, HIT_LOAD, vdd)
+    dynamics = fit.fit_disc(steps, trip, trip + hyst, r_hit, load, vdd)
     notes = {"vos_static": trip, "hyst_static": hyst, "delay_large": steps[0]["delay"],
              "delay_small": steps[1]["delay"], "i_disc": mean_in(table, "isupply", DISC_IDLE)}
     parameters = {"vos": dynamics["vos"], "hyst": dynamics["hyst"], "tau_d": dynamics["tau_d"],

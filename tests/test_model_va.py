@@ -10,6 +10,9 @@ import pytest
 
 from swathread import MeasureError
 from swathread.code import read_code
+from swathread.defaults import declared
+from swathread.fit import disc_hit
+from swathread.model import hit_load
 from swathread.pulse import crossings
 from swathread.table import column, read_table
 
@@ -17,17 +20,13 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 OSDI = ROOT / "build" / "swathread.osdi"
 
-# defaults of model/swathread.va
-DEFAULTS = {
-    "gain_mv_fc": 1.0, "tau_r": 1e-9, "tau_f": 5e-9, "tau_ac": 1e-6, "tau_mid": 400e-9,
-    "vth_zero": -12e-3, "vth_step": 1.75e-3, "vos": 0.0, "hyst": 5e-3, "tau_d": 1e-9,
-    "v_soft": 0.1e-3, "r_hit": 200.0, "r_in": 10.0, "v_in": 0.634, "i_vdd": 286e-6,
-    "r_iref": 76.3e3, "r_vref": 214e3,
-}
+# defaults of model/swathread.va, which make model-defaults rewrites from a fit
+DEFAULTS = declared((ROOT / "model" / "swathread.va").read_text())
 
 # unusual values, so that a default or a swapped name cannot pass
-CASE = dict(DEFAULTS, gain_mv_fc=1.3, tau_r=1.2e-9, tau_f=6e-9, vth_zero=-11e-3,
-            vth_step=1.6e-3, vos=2e-3, hyst=6e-3, r_in=5.0, v_in=0.6)
+CASE = dict(DEFAULTS, gain_mv_fc=1.1, tau_r=1.2e-9, tau_f=6e-9, vth_zero=-11e-3, vth_step=1.6e-3, vos=2e-3,
+            hyst=6e-3, tau_d=1e-9, v_soft=0.1e-3, r_hit=200.0, r_in=5.0, v_in=0.6, i_vdd=286e-6,
+            r_iref=76.3e3, r_vref=214e3)
 
 # the test decks hold VREF at 0.9 V with code 10 on the pins
 VREF = 0.9
@@ -124,6 +123,15 @@ def threshold(parameters, code=CODE):
     return parameters["vth_zero"] - code * parameters["vth_step"]
 
 
+def rest_state(parameters, code=CODE):
+    """The discriminator's state with HIT low and DIN at VMID, a little above -1 for a wide tanh."""
+    overdrive = -threshold(parameters, code)
+    state = -1.0
+    for _ in range(100):
+        state = math.tanh((parameters["vos"] - overdrive + parameters["hyst"] * (1 + state) / 2) / parameters["v_soft"])
+    return state
+
+
 # rest point
 
 def op_values(log):
@@ -132,8 +140,8 @@ def op_values(log):
 
 def test_rest_point_from_the_operating_point(tmp_path, osdi):
     values = op_values(run_deck(tmp_path, "model_rest", osdi, {}))
-    assert values["v(nch#s)"] == pytest.approx(-1, abs=1e-6)
-    assert values["v(hit)"] == pytest.approx(0, abs=1e-6)
+    assert values["v(nch#s)"] == pytest.approx(rest_state(DEFAULTS), abs=1e-6)
+    assert values["v(hit)"] == pytest.approx(1.8 * (1 + rest_state(DEFAULTS)) / 2, abs=1e-6)
     assert values["v(nch#din)"] == pytest.approx(VREF, abs=1e-9)
     assert values["v(nch#vth)"] - VREF == pytest.approx(threshold(DEFAULTS), abs=1e-9)
     assert values["v(in)"] == pytest.approx(DEFAULTS["v_in"], abs=1e-9)
@@ -290,7 +298,8 @@ def test_fixture_runs_a_pulse_in_the_bench_surround(tmp_path, osdi):
     table = read_table(tmp_path / "fixture.dat")
     time, hit = column(table, "time"), column(table, "v(hit)")
     half = column(table, "v(vdd)")[0] / 2
-    assert column(table, "v(nch#s)")[0] == pytest.approx(-1, abs=1e-6)
+    code = read_code(ROOT / "benches" / "threshold.inc")
+    assert column(table, "v(nch#s)")[0] == pytest.approx(rest_state(DEFAULTS, code), abs=1e-6)
     assert hit[0] < 1e-3
 
     rises = crossings(time, hit, half, rising=True)
@@ -299,14 +308,14 @@ def test_fixture_runs_a_pulse_in_the_bench_surround(tmp_path, osdi):
     width = falls[0] - rises[0]
     print(f"model width at 240 fC, defaults, tt: {width * 1e9:.3f} ns")
 
-    # hit edges against din's crossings of the trip levels, before the disc delays
+    # both hit edges against the model's own discriminator and driver, run on the expected din
     grid = np.arange(0, 160e-9, 1e-12)
     current = np.interp(grid, [0, 100e-9, 100.2e-9, 100.8e-9, 101e-9], [0, 0, 300e-6, 300e-6, 0])
-    depth = din_depth(grid, current, DEFAULTS)
-    inside = trip_offset(DEFAULTS)
-    # the surround puts the committed code on the pins
-    level = -threshold(DEFAULTS, read_code(ROOT / "benches" / "threshold.inc")) - DEFAULTS["vos"]
-    trip = crossings(grid, depth, level - inside, rising=True)
-    release = crossings(grid, depth, level - DEFAULTS["hyst"] + inside, rising=False)
-    assert trip.size == 1 and release.size == 1
-    assert width == pytest.approx(release[0] - trip[0], abs=0.5e-9)
+    overdrive = -din_depth(grid, current, DEFAULTS) - threshold(DEFAULTS, code)
+    shown, expected = disc_hit(grid, overdrive, DEFAULTS["vos"], DEFAULTS["hyst"], DEFAULTS["v_soft"],
+                               DEFAULTS["tau_d"], DEFAULTS["r_hit"], hit_load(), 2 * half)
+    rise = crossings(shown, expected, half, rising=True)
+    fall = crossings(shown, expected, half, rising=False)
+    assert rise.size == 1 and fall.size == 1
+    assert rises[0] == pytest.approx(rise[0], abs=20e-12)
+    assert falls[0] == pytest.approx(fall[0], abs=20e-12)

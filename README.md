@@ -139,6 +139,7 @@ layout into `build/gds/disc.gds`.
 | `make sim` | Runs the channel bench at typical with the committed threshold code (power-up, then 24, 72, 240 and 480 fC), prints its figures and plots each pulse to `build/channel_tt.png`. |
 | `make sim CORNER=ss_hot CODE=12` | The same at another locked corner, with a threshold code in place of the committed one. The plot is `build/channel_ss_hot_code12.png`, and its title names the corner and the code. Either variable may be given alone. |
 | `make model` | Compiles the Verilog-A model `model/swathread.va` with OpenVAF into `build/swathread.osdi`. |
+| `make model-defaults` | Fits the model at tt with bench model (about a minute), writes the fitted parameters into the defaults of `model/swathread.va` and compiles it again. |
 | `make test` | Runs the measurement tests (pytest, one BLAS thread), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 
 `CORNER` must name one of the locked corners of `signoff/swathread.limits.toml`.
