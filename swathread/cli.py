@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import sys
 from pathlib import Path
@@ -21,12 +23,16 @@ def guarded(main, argv):
 
     A configuration error exits with 2, a failed measurement with 1, and neither prints a figure.
     """
+    # output is held back until the command succeeds, so that a failure part way leaves no figures
+    held = io.StringIO()
     try:
-        main(argv)
+        with contextlib.redirect_stdout(held):
+            main(argv)
     except ConfigError as error:
         print(f"configuration error: {error}", file=sys.stderr)
         return 2
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         return 1
+    print(held.getvalue(), end="")
     return 0

@@ -55,13 +55,17 @@ def switching_ns(time, din, vth, hit, half, hysteresis, window):
     """Discriminator delay and release lag of one pulse, in ns.
 
     The delay runs from DIN falling through VTH to the first rise of HIT through
-    half the supply. The release lag runs from DIN rising back past VTH plus the
+    half the supply. Where DIN falls through VTH more than once before that rise,
+    the last of those crossings counts, and where HIT rises first, the delay is
+    negative. The release lag runs from DIN rising back past VTH plus the
     hysteresis to the fall of HIT that follows, and is negative where HIT falls first.
     """
     start, end = window
     overdrive = np.asarray(din, dtype=float) - np.asarray(vth, dtype=float)
-    trip = crossing_after(time, overdrive, 0.0, False, start, end, "DIN - VTH")
     rise = crossing_after(time, hit, half, True, start, end, "HIT")
+    falls = crossings(time, overdrive, 0.0, rising=False)
+    before = falls[(falls >= start) & (falls < rise)]
+    trip = float(before[-1]) if before.size else crossing_after(time, overdrive, 0.0, False, start, end, "DIN - VTH")
     back = crossing_after(time, overdrive, hysteresis, True, trip, end, "DIN - VTH")
     fall = crossing_after(time, hit, half, False, rise, end, "HIT")
     return (rise - trip) * 1e9, (fall - back) * 1e9

@@ -37,6 +37,22 @@ def test_guarded_tells_the_two_apart(capsys):
     assert guarded(lambda argv: None, []) == 0
 
 
+def test_a_command_that_fails_part_way_prints_no_figure(capsys):
+    def partial(argv):
+        print("width_72_ns = 6.000")
+        raise MeasureError("width_480_ns has no value")
+
+    assert guarded(partial, []) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and err == "measurement failed: width_480_ns has no value\n"
+
+    def whole(argv):
+        print("width_72_ns = 6.000")
+
+    assert guarded(whole, []) == 0
+    assert capsys.readouterr().out == "width_72_ns = 6.000\n"
+
+
 @pytest.mark.parametrize("text, words", [(".param code=40\n", "threshold code 40 is not an integer from 0 to 31"),
                                          ("* none\n", "no single '.param code=N' line")])
 def test_bad_threshold_code_is_a_configuration_error(tmp_path, text, words):

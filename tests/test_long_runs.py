@@ -241,8 +241,8 @@ def test_crossings_page_names_a_row_that_was_not_measured(tmp_path):
 @pytest.mark.parametrize("damage", [
     "no report", "garbled report", "other run", "no spec check", "no table", "table row renamed",
     "no values", "bad value", "unknown row", "unknown corner", "corner missing", "no netlists",
-    "no status of a row", "status unlike the table", "worst case not in the run", "count unlike the run",
-    "no count of missed cases", "garbled result",
+    "no status of a row", "status unlike the table", "worst case not in the run", "count above the run's",
+    "count below the run's", "no count of missed cases", "garbled result",
 ])
 def test_crossings_page_refuses_a_damaged_run(tmp_path, damage):
     config, folder = crossing_folder(tmp_path)
@@ -279,8 +279,10 @@ def test_crossings_page_refuses_a_damaged_run(tmp_path, damage):
         report.write_text(json.dumps(spec_report("crossings", [item("pm", False, PM_WORDS), item("step", True, STEP_WORDS)])))
     elif damage == "worst case not in the run":
         report.write_text(report.read_text().replace("at cold", "at warm"))
-    elif damage == "count unlike the run":
+    elif damage == "count above the run's":
         report.write_text(report.read_text().replace("4 values", "5 values"))
+    elif damage == "count below the run's":
+        report.write_text(report.read_text().replace("4 values", "3 values"))
     elif damage == "no count of missed cases":
         report.write_text(report.read_text().replace(", 1 outside", ""))
     elif damage == "garbled result":

@@ -187,6 +187,19 @@ def test_release_is_counted_from_vth_plus_the_hysteresis():
     assert switching_ns(time, din, vth, hit, 0.9, 10e-3, (5e-9, 100e-9))[1] == pytest.approx(3.0, abs=1e-3)
 
 
+def test_delay_runs_from_the_last_of_two_crossings_before_hit_rises():
+    # DIN falls through VTH at 11.125 ns, back over it at 12.25 ns, through again at 13.25 ns,
+    # and past VTH + 5 mV at 50 ns on the way back
+    time = np.linspace(0, 100e-9, 10001)
+    din = np.interp(time, np.array([0, 10, 11.5, 12, 12.5, 13, 14, 20, 60, 100]) * 1e-9,
+                    [0.9, 0.9, 0.86, 0.86, 0.88, 0.88, 0.84, 0.8, 0.9, 0.9])
+    vth = 0.87 + 0 * time
+    hit = ramp_at(time, 15.5e-9, 0.2e-9, True) * (time < 35e-9) + ramp_at(time, 55e-9, 0.4e-9, False) * (time >= 35e-9)
+    delay, release = switching_ns(time, din, vth, hit, 0.9, 5e-3, (5e-9, 100e-9))
+    assert delay == pytest.approx(2.25, abs=1e-3)
+    assert release == pytest.approx(5.0, abs=1e-3)
+
+
 @pytest.mark.parametrize("broken", ["din above vth", "hit stays low", "hit stays high", "din stays low", "window ends early"])
 def test_switching_without_a_crossing_fails(broken):
     time, din, vth, hit = comparison(15.5e-9, 55e-9)
@@ -403,6 +416,17 @@ def test_post_command_gives_every_channel_figure(tmp_path, capsys):
     assert found["release_480_ns"] == pytest.approx(-1.5, abs=2e-3)
     assert found["vth_kick_72_mv"] == pytest.approx(1.5, abs=0.01)
     assert found["vth_kick_480_mv"] == pytest.approx(-2.5, abs=0.01)
+
+
+def test_channel_gain_is_taken_at_72_fc_where_din_is_not_linear_in_charge(tmp_path, capsys):
+    # DIN falls by q (1 - q / 2000) mV, so the gain is 0.964 mV/fC at 72 fC and 0.76 mV/fC at 480 fC
+    table = channel_bench(CHANNEL_HITS)
+    time = table["time"]
+    table["din"] = 0.9 - sum(q * (1 - q / 2000) * 1e-3 * np.interp(time, [s, s + 2e-9, s + 20e-9], [0, 1, 0], left=0, right=0)
+                             for s, q in zip([10e-9, 110e-9, 210e-9, 310e-9], [24, 72, 240, 480]))
+    out = run_post(tmp_path, "channel", table, capsys)
+    assert "gain_mv_fc = 0.9640\n" in out
+    assert "wrong = 0\n" in out
 
 
 def test_post_command_without_vth_fails(tmp_path, capsys):
