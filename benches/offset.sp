@@ -17,7 +17,7 @@ cin inn 0 2p
 ibd vdd ibd 10u
 rbd vdd ibd 10meg
 
-xdut inp inn hit ibd vdd 0 disc
+xdut inp inn hit ibd vdd 0 vdd 0 disc
 chit hit 0 2p
 xbuf hit 0 0 vdd vdd nc sky130_fd_sc_hd__buf_1
 

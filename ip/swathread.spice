@@ -12,5 +12,5 @@ xcsa IN OUT REG REG VBN VBP VDD VSS csa
 
 xacc OUT DIN VREF VSS acc
 xdac VREF TH0 TH1 TH2 TH3 TH4 VTH VDD VSS dac
-xdisc VTH DIN HIT IBD VDD VSS disc
+xdisc VTH DIN HIT IBD VDD VSS VDD VSS disc
 .ends

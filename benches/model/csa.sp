@@ -20,7 +20,7 @@ vdisc discsupply 0 {vdd}
 vthsrc thsource 0 {vref-0.03}
 rth thsource threshold 50k
 cth threshold 0 5p
-xdisc threshold din hit ibd discsupply 0 disc
+xdisc threshold din hit ibd discsupply 0 discsupply 0 disc
 chit hit 0 2p
 xbuf hit 0 0 discsupply discsupply nc sky130_fd_sc_hd__buf_1
 

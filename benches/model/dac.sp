@@ -21,7 +21,7 @@ xdac vref th0 th1 th2 th3 th4 vth vdd 0 dac
 * discriminator on its own supply
 vdisc discsupply 0 {vdd}
 ibd 0 ibd 10u
-xdisc vth din hit ibd discsupply 0 disc
+xdisc vth din hit ibd discsupply 0 discsupply 0 disc
 chit hit 0 2p
 xbuf hit 0 0 discsupply discsupply nc sky130_fd_sc_hd__buf_1
 

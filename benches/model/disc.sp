@@ -24,7 +24,7 @@ cin inn 0 2p
 * bias current from outside the supply, which the bias run already counts
 ibd 0 ibd 10u
 
-xdut inp inn hit ibd vdd 0 disc
+xdut inp inn hit ibd vdd 0 vdd 0 disc
 chit hit 0 2p
 xbuf hit 0 0 vdd vdd nc sky130_fd_sc_hd__buf_1
 
