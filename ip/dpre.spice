@@ -16,9 +16,9 @@ xm2 dp INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 p
 xm3 OUTN vcas dn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 OUTP vcas dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* The cascode gate stands one diode above the tail, so the pair's drains follow
+* The cascode gate stands one long diode above the tail, so the pair's drains follow
 * the input common mode and the pair keeps its V_DS at every corner.
-xmc vcas vcas tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmc vcas vcas tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrb VDD vcas VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * loads, gain of about 5.5 at 0.3 ns
