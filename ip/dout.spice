@@ -12,6 +12,9 @@ xm2 d2p INN tail2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.30
 * loads, gain of about 4 at 0.2 ns
 xr1 d2n cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
 xr2 d2p cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
+
+* Common drop of about 0.1 V. The third pair's drains hang one low-threshold
+* V_GS below VDD, so this keeps its tail below them at ss_cold.
 xrc cm2 VDD VSS sky130_fd_pr__res_high_po w=1 l=10
 
 * third stage tail, two units for 20 uA
