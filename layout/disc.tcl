@@ -1,13 +1,57 @@
 load disc -force
 
+# sizes, w and l of one finger
+# mirror unit, 16/1 nf 2, one finger in each bias row
+set unit {w 8 l 1}
+set units {T 5 S 3 U 2}
+set hyst {w 4 l 1}
+set keep {w 4.8 l 1}
+
+# first stage
+set pair1 {w 5 l 0.5}
+set pair1_rows {{B A A B} {A B B A}}
+set cascode {w 2 l 0.15}
+set cas_diode {w 0.42 l 6}
+set switch {w 1 l 0.15}
+set hold {w 4 l 2}
+
+# second and third stage, one pattern for both pairs
+set pair2 {w 2.25 l 0.25}
+set pair3 {w 1.5 l 0.25}
+set pair23_row {A B B A}
+set mirror {w 4 l 0.35}
+set turn {w 4 l 0.5}
+
+# logic
+set replica {wn 0.6 wp 1.2 l 0.15}
+set inv {wn 0.5 wp 1 l 0.15}
+set nand {wn 1 wp 1 l 0.15}
+set pre {wn 4 wp 4 np 2 l 0.15}
+set drive {wn 4 nn 4 wp 3 np 16 l 0.15}
+
+# resistors, total l drawn as bars in series
+set r_load1 {w 0.5 l 19 bars 2}
+set r_cm1 {w 1 l 6 bars 1}
+set r_bias {w 0.35 l 100 bars 9}
+set r_load2 {w 0.5 l 28 bars 2}
+set r_cm2 {w 1 l 10 bars 1}
+set r_out {w 0.5 l 2.3 bars 1}
+
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
+
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
     box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
     paint $layer
 }
 
-# place a kit device by its gate contact side: top, bot or mid (both sides)
+# place a kit device by its gate contact side: top or bot
 # gencell puts the bounding box, not the origin, on the box, so the diffusion is
 # found from the contact side. It can land up to 0.02 um off, so every metal1
 # extension below overlaps its device stripe.
@@ -22,7 +66,6 @@ proc dev {name type x ref side args} {
     switch $side {
         top { set y [expr {$ref + $gap + 0.185 - $height}] }
         bot { set y [expr {$ref - $gap - 0.185}] }
-        mid { set y [expr {$ref - $height / 2.0}] }
     }
     move to [q [expr {$x - $width / 2.0}]]um [q $y]um
     select clear
@@ -30,6 +73,17 @@ proc dev {name type x ref side args} {
 
 # source and drain stripe pitch of a finger of length l
 proc pitch {l} { return [expr {max($l + 0.29, 0.48)}] }
+
+# one finger with its diffusion edge at ref on the contact side; returns the
+# left and right stripes and the gate pad
+proc fet {name type x ref side w l} {
+    if {$side == "top"} { set c {topc 1 botc 0} } else { set c {topc 0 botc 1} }
+    dev $name $type $x $ref $side w $w l $l nf 1 {*}$c
+    set sd [expr {[pitch $l] / 2.0}]
+    set gap [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
+    set pad [expr {$side == "top" ? $ref + $gap : $ref - $gap}]
+    return [list [expr {$x - $sd}] [expr {$x + $sd}] $pad]
+}
 
 proc v1 {x y} {
     box [q [expr {$x - 0.13}]]um [q [expr {$y - 0.13}]]um [q [expr {$x + 0.13}]]um [q [expr {$y + 0.13}]]um
@@ -41,32 +95,29 @@ proc v2 {x y} {
 }
 proc v12 {x y} { v1 $x $y; v2 $x $y }
 
-# via stack on a gate pad, set off from the diffusion on side dir (1 above, -1 below)
-proc gate_via {x pad dir} {
-    set y [expr {$pad + $dir * 0.06}]
-    rect m1 [expr {$x - 0.18}] [expr {min($pad - $dir * 0.115, $y + $dir * 0.13)}] [expr {$x + 0.18}] [expr {max($pad - $dir * 0.115, $y + $dir * 0.13)}]
-    v12 $x $y
+proc track {x1 x2 y} { rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}] }
+proc trunk {x y1 y2} { rect m3 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.2}] }
+proc m1v {x y1 y2} { rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2 }
+proc m1h {x1 x2 y} { rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}] }
+proc m1bar {x1 x2 y} { rect m1 [expr {min($x1, $x2) - 0.115}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.115}] [expr {$y + 0.2}] }
+
+# m2 track at y over every point, with a via1 at each m1 point and a via2 at each m3 point
+proc net {y m1_points m3_points {others {}}} {
+    set xs [concat $m1_points $m3_points $others]
+    track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+    foreach x $m1_points { v1 $x $y }
+    foreach x $m3_points { v2 $x $y }
 }
 
-proc track {x1 x2 y} {
-    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
-    rect m2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-}
-proc trunk {x y1 y2} {
-    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
-    rect m3 [expr {$x - 0.15}] [expr {$y1 - 0.2}] [expr {$x + 0.15}] [expr {$y2 + 0.2}]
-}
-proc m1v {x y1 y2} {
-    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
-    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-proc m1h {x1 x2 y} {
-    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
-    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-proc m2v {x y1 y2} {
-    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
-    rect m2 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+# gate stub from a pad to an m2 track at y
+# The pad can sit 0.02 um off, so the joint stays inside its height.
+proc stub {x pad y {to {}}} {
+    m1v $x $pad $y
+    if {$to != ""} {
+        if {$y < $pad} { set y1 [expr {$pad - 0.135}]; set y2 [expr {$pad + 0.095}] } else { set y1 [expr {$pad - 0.095}]; set y2 [expr {$pad + 0.135}] }
+        rect m1 [expr {min($x - 0.115, $to)}] $y1 [expr {max($x + 0.115, $to)}] $y2
+    }
+    v1 $x $y
 }
 
 # tap strip with its metal1 rail
@@ -78,74 +129,69 @@ proc tap {kind x1 x2 y} {
     rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect m1 [expr {$x1 - 0.15}] [expr {$y - 0.3}] [expr {$x2 + 0.15}] [expr {$y + 0.3}]
 }
+proc vtap {kind x y1 y2} {
+    if {$kind == "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $cont [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect $diff [expr {$x - 0.2}] [expr {$y1 - 0.12}] [expr {$x + 0.2}] [expr {$y2 + 0.12}]
+    rect li [expr {$x - 0.165}] [expr {$y1 - 0.08}] [expr {$x + 0.165}] [expr {$y2 + 0.08}]
+    rect mcon [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect m1 [expr {$x - 0.3}] [expr {$y1 - 0.15}] [expr {$x + 0.3}] [expr {$y2 + 0.15}]
+}
 
-# resistors drawn by the kit's 0.35 um generator, widened; the generator places
-# nx bars 1.48 um apart in one implant window
-proc res {name x bot w l {nx 1}} {
+# Resistor of nb bars joined in series by m1 at alternate ends, drawn by the kit's
+# 0.35 um generator at width w. Bar k is at x0 + k * (w + 0.48), first end at the
+# bottom of bar 0. Returns the x of bar 0, the x of the last bar and whether the
+# last end is at the top.
+proc bar_pitch {w} { return [expr {$w + 0.48}] }
+proc bar_height {spec} { return [expr {double([dict get $spec l]) / [dict get $spec bars] + 4.16}] }
+proc res {name x0 bot spec} {
+    set w [dict get $spec w]
+    set nb [dict get $spec bars]
+    set l [expr {double([dict get $spec l]) / $nb}]
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w wmax 0 l $l nx $nx guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w wmax 0 l $l nx $nb guard 0
     select cell $name
     set b [box values]
     set width [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
-    move to [q [expr {$x - $width / 2.0}]]um [q $bot]um
+    move to [q [expr {$x0 - $w / 2.0}]]um [q $bot]um
     select clear
-}
-proc res_top {bot l} { return [expr {$bot + $l + 4.16}] }
-
-# sources and drains of an nf finger device at x, counted from its outer side dir (-1 left, 1 right)
-proc stripes {x l nf dir} {
-    set sources {}
-    set drains {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        set s [expr {$x - $dir * ($i - $nf / 2.0) * [pitch $l]}]
-        if {$i % 2} { lappend drains $s } else { lappend sources $s }
+    set top [expr {$bot + $l + 4.16}]
+    set p [bar_pitch $w]
+    for {set k 0} {$k < $nb - 1} {incr k} {
+        set y [expr {$k % 2 ? $bot + 1.0 : $top - 1.0}]
+        rect m1 [expr {$x0 + $k * $p}] [expr {$y - 0.2}] [expr {$x0 + ($k + 1) * $p}] [expr {$y + 0.2}]
     }
-    return [list $sources $drains]
+    return [list $x0 [expr {$x0 + ($nb - 1) * $p}] [expr {$nb % 2 == 0 ? 0 : 1}]]
+}
+proc res_top {bot spec} { return [expr {$bot + [bar_height $spec]}] }
+
+# via1 on a resistor end, widened for the 0.35 um bars
+proc res_via {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}]
+    v1 $x $y
 }
 
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
+# ---------------------------------------------------------------- bias rows
 
-# sizes, w per finger
-set bias {w 8 l 1}
-set hyst {w 6 l 1}
-set pair1 {w 6 l 0.9}
-set dse {w 6 l 0.5 nf 1}
-set mirror {w 8 l 0.5 nf 1}
-set switch {w 1 l 0.15}
-set load1 {w 1 l 11}
-set cm1 {w 0.35 l 5.2}
-set load2 {w 1 l 20}
+set uw [dict get $unit w]
+set ul [dict get $unit l]
+set hw [dict get $hyst w]
+set kw [dict get $keep w]
+set bias_pitch [expr {[pitch $ul] + 0.61}]
 
-# mirror units of two fingers: tails of the first pair (T) and of the single-ended stage (S)
-set units {T 8 S 4}
-
-# first pair fingers, lower and upper row, A for xm1 and B for xm2
-set pair1_rows {{B A A B} {A B B A}}
-
-# logic in fingers of one width, nmos and pmos counts, widths and length
-set inv1 {nn 3 np 3 wn 0.7 wp 1.4 l 0.25}
-set inv2 {nn 1 np 1 wn 1.5 wp 3 l 0.15}
-set pre {nn 1 np 2 wn 5 wp 5 l 0.15}
-set replica {nn 2 np 2 wn 0.7 wp 1.4 l 0.25}
-set drive_n {nf 4 w 3}
-set drive_p {nf 16 w 3}
-
-set bias_pitch 1.9
-set pair_pitch 2.0
-set finger_pitch 1.1
-
-# Bias rows: D the diode, H the hysteresis source, X dummies. One finger of every
-# unit goes in each row, and the upper row is the lower one turned by 180 degrees
-# about the centre, so every tail shares the diode's centroid.
+# Bias rows: D the diode, H the hysteresis source, K and L the keep-alive pair,
+# X and Y dummies. One finger of every unit goes in each row and the upper row is
+# the lower one turned by 180 degrees about the centre, so every tail shares the
+# diode's centroid and K and L are point symmetric about it.
 proc bias_order {units} {
     set total 0
     dict for {unit count} $units { incr total $count }
-    set n [expr {$total + 4}]
+    set n [expr {$total + 5}]
     set centre [expr {($n - 1) / 2}]
     set order [lrepeat $n {}]
     lset order 0 X
     lset order end X
+    lset order [expr {$centre - 1}] K
     lset order $centre D
     lset order [expr {$centre + 1}] H
     # spread the units by smooth weighted round robin
@@ -164,76 +210,46 @@ proc bias_order {units} {
     return $order
 }
 set bias_row [bias_order $units]
-set bias_track {T 1.0 S 2.4 H 6.6}
+set n_bias [llength $bias_row]
 
-# columns across the cell
+# drain track of each bias net, from the far edge for whole units and from the gate for the fractions
+set bias_track {T 0.9 S 1.6 U 2.3 H 1.0 K 1.7 L 1.7}
+
 set bias_x0 1.7
-set pair_slots [expr {[llength [lindex $pair1_rows 0]] + 2}]
-set xc1 [expr {2.0 + ($pair_slots - 1) / 2.0 * $pair_pitch}]
-set op_half [expr {[dict get $drive_p nf] * [pitch 0.15] / 2.0}]
-set xo [expr {1.76 + $op_half}]
-set col_b [expr {$xo + $op_half + 1.46}]
-set col_c [expr {$col_b + ([dict get $pre np] - 1) * $finger_pitch + 1.6}]
-set col_d [expr {$col_c + ([dict get $inv2 np] - 1) * $finger_pitch + 1.45}]
-set col_d_end [expr {$col_d + ([dict get $inv1 np] - 1) * $finger_pitch}]
-set pair1_end [expr {$xc1 + ($pair_slots - 1) / 2.0 * $pair_pitch + 0.75}]
-set s1_x [expr {$pair1_end + 1.85}]
-set xr1_x [expr {$s1_x - 0.74}]
-set xr2_x [expr {$s1_x + 0.74}]
-set xrc1_x [expr {$s1_x + 1.895}]
-set xs [expr {max($col_d_end + 3.0, $xrc1_x + 4.75)}]
-set col_r [expr {$xs + 3.0}]
-set col_r_end [expr {$col_r + ([dict get $replica np] - 1) * $finger_pitch}]
-set width [expr {max($bias_x0 + ([llength $bias_row] - 1) * $bias_pitch + 1.4, $col_r_end + 3.3)}]
-set load2_x [expr {$width - 1.2}]
-
-# rows up the cell
-set bw [dict get $bias w]
-set bl [dict get $bias l]
-set hw [dict get $hyst w]
-set sd [expr {[pitch $bl] / 2.0}]
+set bias_width [expr {$bias_x0 + ($n_bias - 1) * $bias_pitch + 1.4}]
+set sd [expr {[pitch $ul] / 2.0}]
 set vss0 0.6
 set bot0 1.5
-set top0 [expr {$bot0 + $bw}]
+set top0 [expr {$bot0 + $uw}]
 set bot1 [expr {$top0 + 1.2}]
-set top1 [expr {$bot1 + $bw}]
+set top1 [expr {$bot1 + $uw}]
 set vss1 [expr {$top1 + 1.1}]
 set ibd_y [expr {($top0 + $bot1) / 2.0}]
-set pw [dict get $pair1 w]
-set pl [dict get $pair1 l]
-set psd [expr {[pitch $pl] / 2.0}]
-set ba [expr {$vss1 + 1.1}]
-set ta [expr {$ba + $pw}]
-set inn_y [expr {$ta + 1.0}]
-set inp_y [expr {$ta + 1.8}]
-set bb [expr {$ta + 2.7}]
-set tb [expr {$bb + $pw}]
-set vss2 [expr {$tb + 1.1}]
-set ln_w [dict get $drive_n w]
-foreach group [list $inv1 $inv2 $pre $replica] { set ln_w [expr {max($ln_w, [dict get $group wn])}] }
-set lp_w [expr {max([dict get $drive_p w], [dict get $mirror w])}]
-foreach group [list $inv1 $inv2 $pre $replica] { set lp_w [expr {max($lp_w, [dict get $group wp])}] }
-set ln_top [expr {$vss2 + 1.1 + $ln_w}]
-set ln_pad [expr {$ln_top + 0.275}]
-set lp_bot [expr {$ln_top + 1.3}]
-set lp_pad [expr {$lp_bot - 0.325}]
-set jog_y [expr {($ln_pad + $lp_pad) / 2.0}]
-set vdd_y [expr {$lp_bot + $lp_w + 1.0}]
-set fsd [expr {[pitch 0.15] / 2.0}]
 
-# bias rows, drains on the m2 track of their net
+proc bias_y {unit row} {
+    global bot0 top0 bot1 top1 bias_track
+    set offset [dict get $bias_track $unit]
+    if {$unit in {T S U}} {
+        return [expr {$row == 0 ? $bot0 + $offset : $top1 - $offset}]
+    }
+    return [expr {$row == 0 ? $top0 - $offset : $bot1 + $offset}]
+}
+
 set drains [dict create]
-set n [llength $bias_row]
-for {set k 0} {$k < $n} {incr k} {
+for {set k 0} {$k < $n_bias} {incr k} {
     set x [expr {$bias_x0 + $k * $bias_pitch}]
     foreach row {0 1} {
         if {$row == 0} {
             set unit [lindex $bias_row $k]
         } else {
-            set unit [lindex $bias_row [expr {$n - 1 - $k}]]
-            if {$unit == "H"} { set unit Y }
+            set unit [lindex $bias_row [expr {$n_bias - 1 - $k}]]
+            set unit [string map {H Y K L} $unit]
         }
-        if {$unit == "H" || $unit == "Y"} { set w $hw } else { set w $bw }
+        switch $unit {
+            H - Y { set w $hw }
+            K - L { set w $kw }
+            default { set w $uw }
+        }
         set name b$row$unit$k
         if {$row == 0} {
             set drain [expr {$x - $sd}]
@@ -253,94 +269,132 @@ for {set k 0} {$k < $n} {incr k} {
         if {$unit == "X" || $unit == "Y"} {
             # dummy, gate and both stripes on the rail
             if {$row == 0} {
-                dev $name $nfet $x $far bot w $w l $bl nf 1 topc 0 botc 1
+                dev $name $nfet $x $far bot w $w l $ul nf 1 topc 0 botc 1
             } else {
-                dev $name $nfet $x $far top w $w l $bl nf 1 topc 1 botc 0
+                dev $name $nfet $x $far top w $w l $ul nf 1 topc 1 botc 0
             }
             rect m1 [expr {$x - $sd - 0.115}] [expr {min($rail, $inner)}] [expr {$x + $sd + 0.115}] [expr {max($rail, $inner)}]
             continue
         }
         if {$row == 0} {
-            dev $name $nfet $x $top0 top w $w l $bl nf 1 topc 1 botc 0
+            dev $name $nfet $x $top0 top w $w l $ul nf 1 topc 1 botc 0
         } else {
-            dev $name $nfet $x $bot1 bot w $w l $bl nf 1 topc 0 botc 1
+            dev $name $nfet $x $bot1 bot w $w l $ul nf 1 topc 0 botc 1
         }
         m1v $source $rail $inner
         if {$unit == "D"} {
             m1v $drain [expr {$row == 0 ? $top0 - 0.3 : $bot1 + 0.3}] $pads
             continue
         }
-        set offset [dict get $bias_track $unit]
-        set y [expr {$row == 0 ? $bot0 + $offset : $top1 - $offset}]
-        v1 $drain $y
+        v1 $drain [bias_y $unit $row]
         dict lappend drains $unit$row $drain
     }
 }
-# gate strap of both rows
-rect m1 [expr {$bias_x0 + $bias_pitch - 0.6}] [expr {$top0 + 0.16}] [expr {$bias_x0 + ($n - 2) * $bias_pitch + 0.6}] [expr {$bot1 - 0.16}]
+# gate strap of both rows, IBD
+rect m1 [expr {$bias_x0 + $bias_pitch - 0.6}] [expr {$top0 + 0.16}] [expr {$bias_x0 + ($n_bias - 2) * $bias_pitch + 0.6}] [expr {$bot1 - 0.16}]
 
-# column of each bias net: the first pair's tail under its centre, the others
-# under the single-ended stage
-set bias_trunk [dict create T $xc1 S $xs H [expr {$xs + 3.9}]]
+# ---------------------------------------------------------------- columns
+
+set pw [dict get $pair1 w]
+set pl [dict get $pair1 l]
+set psd [expr {[pitch $pl] / 2.0}]
+set pair_pitch [expr {max(2.0, [pitch $pl] + 1.2)}]
+set pair_slots [expr {[llength [lindex $pair1_rows 0]] + 2}]
+set xc1 [expr {2.0 + ($pair_slots - 1) / 2.0 * $pair_pitch}]
+set pair1_end [expr {$xc1 + ($pair_slots - 1) / 2.0 * $pair_pitch + 0.75}]
+
+# cascode column: pair output trunks, hysteresis trunk, hold capacitor,
+# switches and cascodes about xcas
+set sw_l [dict get $switch l]
+set sw_half [expr {[pitch $sw_l] / 2.0 + 0.145}]
+set hold_half [expr {[pitch [dict get $hold l]] / 2.0 + 0.145}]
+set cas_l [dict get $cascode l]
+set cas_dx [expr {max(0.7, [pitch $cas_l] / 2.0 + 0.5)}]
+set cas_sd [expr {[pitch $cas_l] / 2.0}]
+set x_dn [expr {$pair1_end + 0.6}]
+set x_dp [expr {$x_dn + 0.7}]
+set x_h [expr {$x_dp + 0.7}]
+set x_hold [expr {$x_h + 0.5 + $hold_half}]
+set x_ms2 [expr {$x_hold + $hold_half + 0.45 + $sw_half}]
+set x_ms1 [expr {$x_ms2 + 1.1}]
+set x_on [expr {$x_ms1 + [pitch $sw_l] / 2.0}]
+set xcas [expr {$x_on + $cas_dx + $cas_sd}]
+set x_op [expr {2 * $xcas - $x_on}]
+set x_ms3 [expr {2 * $xcas - $x_ms1}]
+set x_cm [expr {$x_ms2 - [pitch $sw_l] / 2.0}]
+set x_en [expr {($x_cm + $x_on) / 2.0}]
+set x_enb [expr {$x_cm - 0.75}]
+
+# second and third pair column about xp2
+set p2l [dict get $pair2 l]
+set p3l [dict get $pair3 l]
+set p23_pitch [expr {max([pitch $p2l], [pitch $p3l]) + 0.7}]
+set p23_slots [expr {[llength $pair23_row] + 2}]
+set xp2 [expr {$x_ms3 + $sw_half + 0.6 + ($p23_slots - 1) / 2.0 * $p23_pitch + 0.4}]
+set p23_end [expr {$xp2 + ($p23_slots - 1) / 2.0 * $p23_pitch + 0.5}]
+set x_pa [expr {$xp2 - 1.75}]
+set x_pb [expr {$xp2 + 1.75}]
+set x_d2n [expr {$xp2 - 1.05}]
+set x_d2p [expr {$xp2 + 1.05}]
+set x_s [expr {$xp2 - 0.35}]
+set x_u [expr {$xp2 + 0.35}]
+
+# bias trunks
+set bias_trunk [dict create T $xc1 S $x_s U $x_u H $x_h K $x_pa L $x_pb]
 dict for {unit xt} $bias_trunk {
     foreach row {0 1} {
         if {![dict exists $drains $unit$row]} { continue }
-        set xs_row [dict get $drains $unit$row]
-        set y [expr {$row == 0 ? $bot0 + [dict get $bias_track $unit] : $top1 - [dict get $bias_track $unit]}]
-        track [tcl::mathfunc::min $xt {*}$xs_row] [tcl::mathfunc::max $xt {*}$xs_row] $y
-        v2 $xt $y
+        set y [bias_y $unit $row]
+        net $y {} [list $xt] [dict get $drains $unit$row]
     }
 }
 
-# rails
-set rail_x1 0.5
-foreach y [list $vss0 $vss1] { tap p $rail_x1 [expr {$width - 0.5}] $y }
-tap p $rail_x1 [expr {$load2_x - 1.5}] $vss2
-rect m1 0.25 0.3 0.7 [expr {$ln_top - 1.8}]
+# ---------------------------------------------------------------- pair rows
 
-# first stage loads and their common-mode resistor beside the first pair,
-# cm at the bottom
-set s1_bot [expr {$vss1 + 0.7}]
-res xl1 $s1_x $s1_bot [dict get $load1 w] [dict get $load1 l] 2
-res xc1 $xrc1_x $s1_bot [dict get $cm1 w] [dict get $cm1 l]
-set cm1_y [expr {$s1_bot + 0.8}]
-rect m1 [expr {$xr1_x - 0.45}] [expr {$cm1_y - 0.2}] [expr {$xrc1_x + 0.125}] [expr {$cm1_y + 0.2}]
-set cm1_x [expr {$s1_x + 0.005}]
-v12 $cm1_x $cm1_y
-set ends_y [expr {[res_top $s1_bot [dict get $load1 l]] - 1.0}]
+set ba [expr {$vss1 + 1.1}]
+set ta [expr {$ba + $pw}]
+set chan [list [expr {$ta + 0.95}] [expr {$ta + 1.55}] [expr {$ta + 2.15}] [expr {$ta + 2.75}]]
+lassign $chan c1 c2 c3 c4
+set bb [expr {$ta + 3.5}]
+set tb [expr {$bb + $pw}]
+set vss2 [expr {$tb + 1.1}]
+set inn_y $c1
+set inp_y $c2
 
-# first pair, A is xm1 (INP, OUTN) and B is xm2 (INN, OUTP), one finger a unit
+# first pair, A is xm1 (INP, dn) and B is xm2 (INN, dp), one finger a unit
 set pair_rows [list \
     [list $ba $ta top [lindex $pair1_rows 0] [expr {$ba + 1.0}] [expr {$ta - 1.6}] [expr {$ta - 0.8}]] \
     [list $bb $tb bot [lindex $pair1_rows 1] [expr {$tb - 1.0}] [expr {$bb + 0.8}] [expr {$bb + 1.6}]]]
 set row_n 0
-set pair_out {}
 set stubs {}
+set tail_ys {}
 foreach row $pair_rows {
-    lassign $row bot top side units tail_y outn_y outp_y
-    lappend pair_out $outn_y $outp_y
-    set units [list X {*}$units X]
-    set first_src {}
+    lassign $row bot top side slots tail_y dn_y dp_y
+    lappend tail_ys $tail_y
+    set slots [list X {*}$slots X]
+    set sources {}
+    set dn {}
+    set dp {}
     for {set k 0} {$k < $pair_slots} {incr k} {
         set x [expr {$xc1 + ($k - ($pair_slots - 1) / 2.0) * $pair_pitch}]
-        set unit [lindex $units $k]
+        set unit [lindex $slots $k]
         if {$unit == "X"} {
             # dummy, every terminal on VSS
             if {$side == "top"} {
-                dev p$row_n$k $nfet $x $bot bot w $pw l $pl nf 1 topc 0 botc 1
+                dev p$row_n$k $nlvt $x $bot bot w $pw l $pl nf 1 topc 0 botc 1
                 rect m1 [expr {$x - $psd - 0.115}] [expr {$vss1 + 0.2}] [expr {$x + $psd + 0.115}] [expr {$bot + 0.3}]
             } else {
-                dev p$row_n$k $nfet $x $top top w $pw l $pl nf 1 topc 1 botc 0
+                dev p$row_n$k $nlvt $x $top top w $pw l $pl nf 1 topc 1 botc 0
                 rect m1 [expr {$x - $psd - 0.115}] [expr {$top - 0.3}] [expr {$x + $psd + 0.115}] [expr {$vss2 - 0.2}]
             }
             continue
         }
         if {$side == "top"} {
-            dev p$row_n$k $nfet $x $top top w $pw l $pl nf 1 topc 1 botc 0
+            dev p$row_n$k $nlvt $x $top top w $pw l $pl nf 1 topc 1 botc 0
             set pad [expr {$top + 0.275}]
             set stub [expr {$x + 0.3}]
         } else {
-            dev p$row_n$k $nfet $x $bot bot w $pw l $pl nf 1 topc 0 botc 1
+            dev p$row_n$k $nlvt $x $bot bot w $pw l $pl nf 1 topc 0 botc 1
             set pad [expr {$bot - 0.275}]
             set stub [expr {$x - 0.3}]
         }
@@ -349,267 +403,475 @@ foreach row $pair_rows {
         set drain [expr {$x + $dir * $psd}]
         set source [expr {$x - $dir * $psd}]
         rect m1 [expr {$x - 0.6}] [expr {$pad - 0.115}] [expr {$x + 0.6}] [expr {$pad + 0.115}]
-        if {$unit == "A"} { set gate_y $inp_y; set out_y $outn_y } else { set gate_y $inn_y; set out_y $outp_y }
+        if {$unit == "A"} {
+            set gate_y $inp_y
+            v1 $drain $dn_y
+            lappend dn $drain
+        } else {
+            set gate_y $inn_y
+            v1 $drain $dp_y
+            lappend dp $drain
+        }
         m1v $stub $pad $gate_y
         v1 $stub $gate_y
-        v1 $drain $out_y
         v1 $source $tail_y
-        if {$first_src == ""} { set first_src $source; set first_drain $drain }
-        set last_src $source
+        lappend sources $source
         lappend stubs $stub
     }
-    track $first_src $last_src $tail_y
-    v2 $xc1 $tail_y
-    if {$row_n == 0} { set out_end $xr2_x } else { set out_end [expr {$xs + 0.45}] }
-    track $first_drain $out_end $outn_y
-    track $first_drain $out_end $outp_y
-    v2 $xr1_x $outn_y
-    v2 $xr2_x $outp_y
+    net $tail_y {} [list $xc1] $sources
+    if {$row_n == 0} {
+        set dn_end [expr {$xcas - $cas_dx + $cas_sd}]
+        set dp_end [expr {$xcas + $cas_dx - $cas_sd}]
+    } else {
+        set dn_end $x_dn
+        set dp_end $x_dp
+    }
+    track [lindex $dn 0] $dn_end $dn_y
+    track [lindex $dp 0] $dp_end $dp_y
+    v2 $x_dn $dn_y
+    v2 $x_dp $dp_y
     incr row_n
 }
 set in_x 0.9
 set in_end [tcl::mathfunc::max {*}$stubs]
 track $in_x $in_end $inn_y
 track $in_x $in_end $inp_y
-trunk $xc1 [expr {$bot0 + [dict get $bias_track T]}] [expr {$tb - 1.0}]
+trunk $xc1 [bias_y T 0] [lindex $tail_ys 1]
+trunk $x_dn [expr {$ta - 1.6}] [expr {$bb + 0.8}]
+trunk $x_dp [expr {$ta - 0.8}] [expr {$bb + 1.6}]
+set tail_riser [expr {$xc1 - ($pair_slots - 3) / 2.0 * $pair_pitch - $psd}]
 
-# pair outputs up to the loads, alike
-set out_top [lindex $pair_out 3]
-foreach x [list $xr1_x $xr2_x] {
-    v12 $x $ends_y
-    trunk $x [lindex $pair_out 0] $ends_y
+# cascodes, xm3 on OUTN and xm4 on OUTP, sources inward
+set cw [dict get $cascode w]
+lassign [fet xm3c $nfet [expr {$xcas - $cas_dx}] $ta top $cw $cas_l] on_s dn_s cas_pad
+lassign [fet xm4c $nfet [expr {$xcas + $cas_dx}] $ta top $cw $cas_l] dp_s op_s
+v1 $dn_s [expr {$ta - 1.6}]
+v1 $dp_s [expr {$ta - 0.8}]
+set out_via [expr {$ta - $cw - 0.45}]
+foreach x [list $x_on $x_op] {
+    m1v $x [expr {$out_via - 0.25}] [expr {$ta - $cw + 0.3}]
+    v12 $x $out_via
 }
+m1h [expr {$xcas - $cas_dx - 0.2}] [expr {$xcas + $cas_dx + 0.2}] $cas_pad
+v12 $xcas [expr {$cas_pad + 0.06}]
 
-# pair of the single-ended stage (xm3 on OUTP, xm4 on OUTN) and the steering
-# switches, mirrored about xs
-set w3 [dict get $dse w]
-set l3 [dict get $dse l]
-set nf3 [dict get $dse nf]
-set se_top [expr {$ba + $w3}]
-set se_pad [expr {$se_top + 0.275}]
-set tail3_y [expr {$ba + 0.5}]
-set xa_y [expr {$ba + 1.3}]
-set xb_y [expr {$ba + 2.1}]
-set sw_y [expr {$se_top - 0.5}]
-set hsrc_y [expr {$se_top - 1.25}]
-set pair_dx [expr {max(1.0, $nf3 * [pitch $l3] / 2.0 + 0.4)}]
-set gate_half [expr {($nf3 - 1) * [pitch $l3] / 2.0 + $l3 / 2.0}]
-set tail3_x 0
-foreach {name dir} {xm3 -1 xm4 1} {
-    set x [expr {$xs + $dir * $pair_dx}]
-    dev $name $nfet $x $se_top top w $w3 l $l3 nf $nf3 topc 1 botc 0
-    lassign [stripes $x $l3 $nf3 $dir] sources drains
-    foreach s $sources { v1 $s $tail3_y; set tail3_x [expr {max($tail3_x, abs($s - $xs))}] }
-    foreach d $drains { v1 $d [expr {$dir < 0 ? $xb_y : $xa_y}] }
-    # gate pads out to the riser beside the axis
-    set riser [expr {$xs + $dir * 0.45}]
-    rect m1 [expr {min($x - $gate_half, $riser - 0.18)}] [expr {$se_pad - 0.115}] [expr {max($x + $gate_half, $riser + 0.18)}] [expr {$se_pad + 0.135}]
-    gate_via $riser $se_pad 1
-    trunk $riser $sw_y $out_top
-    v2 $riser $sw_y
-}
-track [expr {$xs - $tail3_x}] [expr {$xs + $tail3_x}] $tail3_y
-v2 $xs $tail3_y
-trunk $xs [expr {$bot0 + [dict get $bias_track S]}] $tail3_y
-v2 [expr {$xs - 0.45}] [lindex $pair_out 3]
-v2 [expr {$xs + 0.45}] [lindex $pair_out 2]
+# switches, xms3 the dummy on OUTP mirroring xms1 on OUTN, xms2 into cm, gates down
+set sw_w [dict get $switch w]
+lassign [fet xms2 $nfet $x_ms2 $bb bot $sw_w $sw_l] cm_s h2_s sw_pad
+lassign [fet xms1 $nfet $x_ms1 $bb bot $sw_w $sw_l] h1_s
+lassign [fet xms3 $nfet $x_ms3 $bb bot $sw_w $sw_l] ms3_d ms3_s
+set sw_mid [expr {$bb + $sw_w / 2.0}]
+m1bar $h2_s $h1_s $sw_mid
+v12 $x_on $sw_mid
+v12 $x_op $sw_mid
+m1v $ms3_s [expr {$bb + 0.2}] [expr {$vss2 - 0.2}]
+rect m1 [expr {$x_ms3 - 0.23}] [expr {$sw_pad - 0.115}] [expr {$ms3_s + 0.115}] [expr {$sw_pad + 0.115}]
+m1v $ms3_s [expr {$sw_pad - 0.115}] [expr {$bb + 0.3}]
+set cm_via [expr {$bb + $sw_w + 0.6}]
+m1v $cm_s [expr {$bb + 0.2}] [expr {$cm_via + 0.25}]
+v12 $cm_s $cm_via
+stub $x_ms1 $sw_pad $c3 $x_ms1
+stub $x_ms2 $sw_pad $c4 $x_ms2
+net $c3 {} [list $x_en] [list $x_ms1]
+net $c4 {} [list $x_enb] [list $x_ms2]
 
-# switches, xms3 the dummy on OUTP, xms1 into OUTN, xms2 into cm
-set ssd [expr {[pitch [dict get $switch l]] / 2.0}]
-foreach {name dx} {xms3 -3.2 xms1 3.2 xms2 4.6} {
-    dev $name $nfet [expr {$xs + $dx}] $se_top top {*}$switch nf 1 topc 1 botc 0
-}
-set x [expr {$xs - 3.2}]
-v1 [expr {$x + $ssd}] $sw_y
-track [expr {$x + $ssd}] [expr {$xs - 0.45}] $sw_y
-rect m1 [expr {$x - $ssd - 0.135}] $vss1 [expr {$x - $ssd + 0.115}] [expr {$se_pad + 0.115}]
-rect m1 [expr {$x - $ssd - 0.135}] [expr {$se_pad - 0.115}] [expr {$x + 0.145}] [expr {$se_pad + 0.115}]
-set x [expr {$xs + 3.2}]
-v1 [expr {$x - $ssd}] $sw_y
-track [expr {$xs + 0.45}] [expr {$x - $ssd}] $sw_y
-m1v [expr {$x + $ssd}] $hsrc_y [expr {$sw_y + 0.2}]
-gate_via $x $se_pad 1
-set x [expr {$xs + 4.6}]
-m1v [expr {$x - $ssd}] $hsrc_y [expr {$sw_y + 0.2}]
-m1h [expr {$xs + 3.2 + $ssd - 0.115}] [expr {$x - $ssd + 0.115}] $hsrc_y
-v12 [expr {$xs + 3.9}] $hsrc_y
-trunk [expr {$xs + 3.9}] [expr {$bot0 + [dict get $bias_track H]}] $hsrc_y
-gate_via $x $se_pad 1
-set cm1_riser [expr {$x + $ssd}]
-v12 $cm1_riser $sw_y
-trunk $cm1_riser $vss1 $sw_y
-v2 $cm1_riser $vss1
-track $cm1_x $cm1_riser $vss1
-v2 $cm1_x $vss1
-trunk $cm1_x $cm1_y $vss1
+# hold capacitor on hsrc, gate down, both stripes on VSS
+set hold_w [dict get $hold w]
+lassign [fet xmk $nfet $x_hold $bb bot $hold_w [dict get $hold l]] k_l k_r hold_pad
+foreach x [list $k_l $k_r] { m1v $x [expr {$bb + 0.3}] [expr {$vss2 - 0.2}] }
+stub $x_hold $hold_pad $c1 $x_hold
+net $c1 {} [list $x_h] [list $x_hold]
+net $sw_mid [list [expr {($h2_s + $h1_s) / 2.0}]] [list $x_h]
+trunk $x_h [bias_y H 0] $sw_mid
 
-# load of xa to ref, xa at the bottom next to the pair and ref at the top next to
-# the replica
-set load2_bot [expr {$vss1 + 0.7}]
-res xl2 $load2_x $load2_bot [dict get $load2 w] [dict get $load2 l]
-set ref_y [expr {[res_top $load2_bot [dict get $load2 l]] - 1.0}]
-
-# xa and xb out to their risers beside the pair, alike, and xa on to its load
-set xab_x1 [expr {$xs - 1.8}]
-set xab_x2 [expr {$xs + 1.8}]
-track $xab_x1 $xab_x2 $xb_y
-track $xab_x1 $load2_x $xa_y
-v1 $load2_x $xa_y
-v2 $xab_x1 $xb_y
-v2 $xab_x2 $xa_y
-
-# an inverter column of nf1 fingers from x0, nmos under pmos with the gates joined
-# between the rows and the drains on the side dir; returns the strap's free end
-proc column {name x0 group dir} {
-    global nfet pfet ln_top ln_pad lp_bot lp_pad vss2 vdd_y finger_pitch
-    set l [dict get $group l]
+# second pair in the lower row, third pair above it, dummies at the ends,
+# drains toward the middle and sources out to a tail track beyond the diffusion
+proc pair_row {prefix spec top side gate_ys rail tail_y} {
+    global nfet xp2 p23_pitch p23_slots pair23_row
+    set w [dict get $spec w]
+    set l [dict get $spec l]
     set fsd [expr {[pitch $l] / 2.0}]
-    set wn [dict get $group wn]
-    set wp [dict get $group wp]
-    set nn [dict get $group nn]
-    set np [dict get $group np]
-    set count [expr {max($nn, $np)}]
-    for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$x0 + $k * $finger_pitch}]
-        if {$k < $nn} {
-            dev ${name}n$k $nfet $x $ln_top top w $wn l $l nf 1 topc 1 botc 0
-            m1v [expr {$x - $dir * $fsd}] [expr {$vss2 + 0.2}] [expr {$ln_top - $wn + 0.2}]
-            v1 [expr {$x + $dir * $fsd}] [expr {$ln_top - 0.2}]
+    set slots [list X {*}$pair23_row X]
+    set sources {}
+    set drains {A {} B {}}
+    set stubs {A {} B {}}
+    for {set k 0} {$k < $p23_slots} {incr k} {
+        set x [expr {$xp2 + ($k - ($p23_slots - 1) / 2.0) * $p23_pitch}]
+        set unit [lindex $slots $k]
+        lassign [fet $prefix$k $nfet $x $top $side $w $l] left right pad
+        set far [expr {$side == "top" ? $top - $w : $top + $w}]
+        if {$unit == "X"} {
+            # dummy, every terminal on VSS
+            foreach s [list $left $right] { m1v $s [expr {($far + $top) / 2.0}] $rail }
+            rect m1 [expr {$x - 0.23}] [expr {$pad - 0.115}] [expr {$right + 0.115}] [expr {$pad + 0.115}]
+            m1v $right $pad $top
+            continue
         }
-        if {$k < $np} {
-            dev ${name}p$k $pfet $x $lp_bot bot w $wp l $l nf 1 topc 0 botc 1
-            m1v [expr {$x - $dir * $fsd}] [expr {$lp_bot + $wp - 0.2}] [expr {$vdd_y - 0.2}]
-            v1 [expr {$x + $dir * $fsd}] [expr {$lp_bot + 0.25}]
-        }
-        if {$k < $nn && $k < $np} {
-            m2v [expr {$x + $dir * $fsd}] [expr {$ln_top - 0.35}] [expr {$lp_bot + 0.4}]
-        }
+        if {$k < $p23_slots / 2} { set drain $right; set source $left } else { set drain $left; set source $right }
+        m1v $source [expr {($far + $top) / 2.0}] $tail_y
+        lappend sources $source
+        dict lappend drains $unit $drain
+        set s [expr {$side == "top" ? $x + 0.3 : $x - 0.3}]
+        stub $s $pad [dict get $gate_ys $unit] $x
+        dict lappend stubs $unit $s
     }
-    set x_end [expr {$x0 + ($count - 1) * $finger_pitch}]
-    if {$nn > 1} { track [expr {$x0 + $dir * $fsd}] [expr {$x0 + ($nn - 1) * $finger_pitch + $dir * $fsd}] [expr {$ln_top - 0.2}] }
-    if {$np > 1} { track [expr {$x0 + $dir * $fsd}] [expr {$x0 + ($np - 1) * $finger_pitch + $dir * $fsd}] [expr {$lp_bot + 0.25}] }
-    rect m1 [expr {$x0 - 0.145}] [expr {$ln_pad - 0.115}] [expr {$x_end + 0.745}] [expr {$lp_pad + 0.115}]
-    return [expr {$x_end + 0.565}]
+    track [tcl::mathfunc::min {*}$sources] [tcl::mathfunc::max {*}$sources] $tail_y
+    foreach s $sources { v1 $s $tail_y }
+    return [list $drains $stubs]
 }
 
-# predriver and inverters, outputs to the left
-set en_y [expr {$ln_top - 2.2}]
-set enb_y [expr {$ln_top - 1.2}]
-set en_strap [column xpre $col_b $pre -1]
-set enb_strap [column xinv2 $col_c $inv2 -1]
-set xa_strap [column xinv1 $col_d $inv1 -1]
+set p2w [dict get $pair2 w]
+set p3w [dict get $pair3 w]
+set tail2_y [expr {$ta - $p2w - 0.5}]
+set tail3_y [expr {$bb + $p3w + 0.5}]
+set d2p_y [expr {$ta - 0.4}]
+set d2n_y [expr {$ta - 1.05}]
+set pb_y [expr {$bb + 0.4}]
+set pa_y [expr {$bb + 1.05}]
+lassign [pair_row p2_ $pair2 $ta top [list A $c2 B $c1] [expr {$vss1 + 0.2}] $tail2_y] d2 s2
+lassign [pair_row p3_ $pair3 $bb bot [list A $c4 B $c3] [expr {$vss2 - 0.2}] $tail3_y] d3 s3
+net $d2n_y [dict get $d2 A] [list $x_d2n]
+net $d2p_y [dict get $d2 B] [list $x_d2p]
+net $pa_y [dict get $d3 A] [list $x_pa]
+net $pb_y [dict get $d3 B] [list $x_pb]
+v2 $x_s $tail2_y
+v2 $x_u $tail3_y
+trunk $x_s [bias_y S 0] $tail2_y
+trunk $x_u [bias_y U 0] $tail3_y
 
-# ENB: drains of the first inverter, gates of the second and of xms2
-set enb_drain [expr {$col_d - [pitch [dict get $inv1 l]] / 2.0}]
-m2v $enb_drain $enb_y [expr {$ln_top - 0.35}]
-track $enb_strap [expr {$xs + 4.6}] $enb_y
-m2v $enb_strap $enb_y $jog_y
-v1 $enb_strap $jog_y
-v2 [expr {$xs + 4.6}] $enb_y
-trunk [expr {$xs + 4.6}] $se_pad $enb_y
+# pair outputs into the gates
+net $c2 {} [list $x_op] [dict get $s2 A]
+net $c1 {} [list $x_on] [dict get $s2 B]
+net $c4 {} [list $x_d2n] [dict get $s3 A]
+net $c3 {} [list $x_d2p] [dict get $s3 B]
 
-# EN: drains of the second inverter, gates of the predriver and of xms1
-set en_drain [expr {$col_c - $fsd}]
-m2v $en_drain $en_y [expr {$ln_top - 0.35}]
-track $en_drain [expr {$xs + 3.2}] $en_y
-track $en_strap $en_drain $jog_y
-v1 $en_strap $jog_y
-v2 [expr {$xs + 3.2}] $en_y
-trunk [expr {$xs + 3.2}] $se_pad $en_y
+# rails
+set rail_x1 0.5
+tap p $rail_x1 [expr {$bias_width - 0.5}] $vss0
+tap p $rail_x1 [expr {$p23_end}] $vss1
+tap p $rail_x1 [expr {$p23_end}] $vss2
 
-# xa into the first inverter
-track $xa_strap $xab_x2 $jog_y
-v1 $xa_strap $jog_y
-v2 $xab_x2 $jog_y
+# ---------------------------------------------------------------- resistors
+
+set xmc_y [expr {$vss2 + 1.0}]
+set r_bot [expr {$xmc_y + 1.6}]
+
+# cascode bias diode under the bias resistor, source on the first pair's tail
+set cdw [dict get $cas_diode w]
+set cdl [dict get $cas_diode l]
+set xmc_x [expr {$tail_riser + [pitch $cdl] / 2.0}]
+lassign [fet xmc $nfet $xmc_x [expr {$xmc_y + $cdw}] top $cdw $cdl] mc_s mc_d mc_pad
+trunk $tail_riser [lindex $tail_ys 1] [expr {$xmc_y + $cdw / 2.0}]
+v2 $tail_riser [lindex $tail_ys 1]
+v12 $mc_s [expr {$xmc_y + $cdw / 2.0}]
+set vcas_y [expr {$mc_pad + 0.05}]
+rect m1 $xmc_x [expr {$vcas_y - 0.2}] [expr {$mc_d + 0.115}] [expr {$vcas_y + 0.2}]
+m1v $mc_d [expr {$xmc_y + 0.1}] $vcas_y
+
+lassign [res xrb 1.3 $r_bot $r_bias] rb_0 rb_1 rb_top
+m1v $rb_0 [expr {$vcas_y - 0.2}] [expr {$r_bot + 0.5}]
+net $vcas_y [list $mc_d $rb_0] [list $xcas]
+trunk $xcas [expr {$cas_pad + 0.06}] $vcas_y
+
+# first stage loads, mirrored about xcas, cm in the middle and its resistor beside xr2
+set lp1 [bar_pitch [dict get $r_load1 w]]
+set nb1 [dict get $r_load1 bars]
+set out_y [expr {$r_bot + 0.8}]
+set cm_y [expr {$r_bot + 1.6}]
+lassign [res xr1 [expr {$xcas - $lp1 / 2.0 - ($nb1 - 1) * $lp1}] $r_bot $r_load1] r1_out r1_cm
+lassign [res xr2 [expr {$xcas + $lp1 / 2.0}] $r_bot $r_load1] r2_cm r2_out
+set cm1_x [expr {$r2_out + $lp1 / 2.0 + 0.5 + [dict get $r_cm1 w] / 2.0 + 0.3}]
+lassign [res xrc1 $cm1_x $r_bot $r_cm1] rc1
+net $out_y [list $r1_out] [list $x_on]
+net $out_y [list $r2_out] [list $x_op]
+trunk $x_on $out_via $out_y
+trunk $x_op $out_via $out_y
+net $cm_y [list $r1_cm $r2_cm $cm1_x] [list $x_cm]
+trunk $x_cm $cm_via $cm_y
+
+# second stage loads about xp2 and their common-mode resistor
+set lp2 [bar_pitch [dict get $r_load2 w]]
+set nb2 [dict get $r_load2 bars]
+lassign [res xr21 [expr {$xp2 - $lp2 / 2.0 - ($nb2 - 1) * $lp2}] $r_bot $r_load2] r21_out r21_cm
+lassign [res xr22 [expr {$xp2 + $lp2 / 2.0}] $r_bot $r_load2] r22_cm r22_out
+set cm2_x [expr {$r22_out + $lp2 / 2.0 + 0.5 + [dict get $r_cm2 w] / 2.0 + 0.3}]
+lassign [res xrc2 $cm2_x $r_bot $r_cm2] rc2
+net $out_y [list $r21_out] [list $x_d2n]
+net $out_y [list $r22_out] [list $x_d2p]
+trunk $x_d2n $d2n_y $out_y
+trunk $x_d2p $d2p_y $out_y
+net $cm_y [list $r21_cm $r22_cm $cm2_x] {}
+
+set r_top $r_bot
+foreach spec [list $r_load1 $r_cm1 $r_bias $r_load2 $r_cm2] { set r_top [expr {max($r_top, [res_top $r_bot $spec])}] }
+set vdd_y [expr {$r_top + 1.0}]
+
+# resistor ends on VDD
+foreach {x spec} [list $cm1_x $r_cm1 $cm2_x $r_cm2 $rb_1 $r_bias] {
+    m1v $x [expr {[res_top $r_bot $spec] - 0.5}] $vdd_y
+}
+
+# ---------------------------------------------------------------- logic rows
+
+set fsd [expr {[pitch 0.15] / 2.0}]
+set lg 1.1
+set lp_w [dict get $mirror w]
+set ln_w [dict get $turn w]
+foreach group [list $replica $inv $nand $pre $drive] {
+    set lp_w [expr {max($lp_w, [dict get $group wp])}]
+    set ln_w [expr {max($ln_w, [dict get $group wn])}]
+}
+set lp_top [expr {$vdd_y + 0.9 + $lp_w}]
+set g [list]
+for {set k 0} {$k < 5} {incr k} { lappend g [expr {$lp_top + 1.0 + 0.6 * $k}] }
+lassign $g g1 g2 g3 g4 g5
+set ln_bot [expr {$lp_top + 4.3}]
+set ln_top [expr {$ln_bot + $ln_w}]
+set vss3 [expr {$ln_top + 0.9}]
+set lp_pad [expr {$lp_top + 0.32}]
+set ln_pad [expr {$ln_bot - 0.275}]
+
+# pfet under nfet at x with the gates joined; returns the four stripes
+proc column {name x wp wn l} {
+    global pfet nfet lp_top ln_bot lp_pad ln_pad
+    set stripes {}
+    if {$wp > 0} { lappend stripes {*}[lrange [fet ${name}p $pfet $x $lp_top top $wp $l] 0 1] }
+    if {$wn > 0} { lappend stripes {*}[lrange [fet ${name}n $nfet $x $ln_bot bot $wn $l] 0 1] }
+    if {$wp > 0 && $wn > 0} { m1v $x $lp_pad $ln_pad }
+    return $stripes
+}
+proc to_vdd {x w} { global lp_top vdd_y; m1v $x [expr {$lp_top - $w + 0.1}] $vdd_y }
+proc to_vss {x w} { global ln_bot vss3; m1v $x [expr {$ln_bot + $w - 0.1}] $vss3 }
+proc p_mid {w} { global lp_top; return [expr {$lp_top - $w / 2.0}] }
+proc n_mid {w} { global ln_bot; return [expr {$ln_bot + $w / 2.0}] }
+
+# drain of a pfet and an nfet joined on m3
+proc join_drains {x wp wn} {
+    v12 $x [p_mid $wp]
+    v12 $x [n_mid $wn]
+    trunk $x [p_mid $wp] [n_mid $wn]
+}
 
 # driver, at l 0.15 the kit alternates the gate contacts, so both sides are strapped
-set nf_n [dict get $drive_n nf]
-set nf_p [dict get $drive_p nf]
-set wo_n [dict get $drive_n w]
-set wo_p [dict get $drive_p w]
-dev xmo1 $nfet $xo $ln_top top w $wo_n l 0.15 nf $nf_n topc 1 botc 0
-dev xmo2 $pfet $xo $lp_bot bot w $wo_p l 0.15 nf $nf_p topc 0 botc 1
+set wo_n [dict get $drive wn]
+set wo_p [dict get $drive wp]
+set nf_n [dict get $drive nn]
+set nf_p [dict get $drive np]
+set op_half [expr {$nf_p * $fsd}]
 set on_half [expr {$nf_n * $fsd}]
-set join_x [expr {$xo - $op_half - 0.65}]
-rect m1 $join_x [expr {$ln_pad - 0.115}] [expr {$xo + $op_half + 0.745}] [expr {$lp_pad + 0.115}]
-set on_bot [expr {$ln_top - $wo_n - 0.275}]
-set op_top [expr {$lp_bot + $wo_p + 0.325}]
-rect m1 $join_x [expr {$on_bot - 0.115}] [expr {$xo + $on_half + 0.145}] [expr {$on_bot + 0.115}]
-rect m1 $join_x [expr {$op_top - 0.115}] [expr {$xo + $op_half + 0.145}] [expr {$op_top + 0.115}]
-rect m1 $join_x [expr {$on_bot - 0.115}] [expr {$join_x + 0.23}] [expr {$op_top + 0.115}]
+set vtap_x 1.3
+set xo [expr {$vtap_x + 0.75 + $op_half}]
+set join_x [expr {$xo + $op_half + 0.55}]
+dev xmo1 $nfet $xo $ln_bot bot w $wo_n l 0.15 nf $nf_n topc 0 botc 1
+dev xmo2 $pfet $xo $lp_top top w $wo_p l 0.15 nf $nf_p topc 1 botc 0
+set on_top [expr {$ln_bot + $wo_n + 0.275}]
+set op_bot [expr {$lp_top - $wo_p - 0.32}]
+rect m1 [expr {$xo - $on_half - 0.145}] [expr {$ln_pad - 0.115}] [expr {$join_x + 0.115}] [expr {$ln_pad + 0.115}]
+rect m1 [expr {$xo - $on_half - 0.145}] [expr {$on_top - 0.115}] [expr {$join_x + 0.115}] [expr {$on_top + 0.115}]
+rect m1 [expr {$xo - $op_half - 0.145}] [expr {$lp_pad - 0.115}] [expr {$join_x + 0.115}] [expr {$lp_pad + 0.115}]
+rect m1 [expr {$xo - $op_half - 0.145}] [expr {$op_bot - 0.115}] [expr {$join_x + 0.115}] [expr {$op_bot + 0.115}]
+m1v $join_x [expr {$op_bot - 0.115}] [expr {$on_top + 0.115}]
 
-# drv: predriver drains to the driver gates
-set drv_x [expr {$col_b - $fsd}]
-set drv_strap [expr {$xo + $op_half + 0.565}]
-track $drv_strap $drv_x $jog_y
-v1 $drv_strap $jog_y
-m2v $drv_x [expr {$lp_bot + 0.25}] $jog_y
-
-set on_vss [expr {$ln_top - 2.1}]
-set on_hit [expr {$ln_top - 0.9}]
+set on_vsso [expr {$ln_bot + 0.5}]
+set on_hit [expr {$ln_bot + 1.5}]
+set op_vddo [expr {$lp_top - 0.5}]
+set op_hit [expr {$lp_top - 1.5}]
+set drv_y [expr {$lp_top - 3.1}]
+set hits {}
+set vssos {}
 for {set i 0} {$i <= $nf_n} {incr i} {
     set x [expr {$xo - $on_half + $i * 2 * $fsd}]
-    if {$i % 2} { v1 $x $on_hit } else { v1 $x $on_vss }
+    if {$i % 2} { v1 $x $on_hit; lappend hits $x } else { v1 $x $on_vsso; lappend vssos $x }
 }
-track [expr {$xo - $on_half + 2 * $fsd}] [expr {$xo + $on_half - 2 * $fsd}] $on_hit
-track 0.475 [expr {$xo + $on_half}] $on_vss
-v1 0.475 $on_vss
-set op_hit [expr {$lp_bot + 1.0}]
-set op_vdd [expr {$lp_bot + 2.2}]
+track [tcl::mathfunc::min {*}$hits] [tcl::mathfunc::max {*}$hits] $on_hit
+set vddos {}
+set hits {}
 for {set i 0} {$i <= $nf_p} {incr i} {
     set x [expr {$xo - $op_half + $i * 2 * $fsd}]
-    if {$i % 2} { v1 $x $op_hit } else { v1 $x $op_vdd }
+    if {$i % 2} { v1 $x $op_hit; lappend hits $x } else { v1 $x $op_vddo; lappend vddos $x }
 }
-track [expr {$xo - $op_half + 2 * $fsd}] [expr {$xo + $op_half - 2 * $fsd}] $op_hit
-track [expr {$xo - $op_half}] [expr {$xo + $op_half}] $op_vdd
-foreach x [list [expr {$xo - $op_half}] [expr {$xo + $op_half}]] {
-    m2v $x $op_vdd $vdd_y
-    v1 $x $vdd_y
-}
+track [tcl::mathfunc::min {*}$hits] [tcl::mathfunc::max {*}$hits] $op_hit
 set hit_x [expr {$xo + $fsd}]
 v2 $hit_x $on_hit
 v2 $hit_x $op_hit
 trunk $hit_x $on_hit $op_hit
 
-# pmos mirror load, xm6 the diode on xb and xm7 on xa, drains in the middle
+# predriver, drains toward the driver
+set pre_l [dict get $pre l]
+set pre_wp [dict get $pre wp]
+set pre_wn [dict get $pre wn]
+set x_pre [expr {$join_x + 0.9}]
+set drvs [list $join_x]
+for {set k 0} {$k < [dict get $pre np]} {incr k} {
+    set x [expr {$x_pre + $k * $lg}]
+    lassign [column xmp$k $x $pre_wp [expr {$k == 0 ? $pre_wn : 0}] $pre_l] d s nd ns
+    lappend drvs $d
+    lappend vddos $s
+    v1 $s $op_vddo
+    if {$k == 0} {
+        join_drains $d $pre_wp $pre_wn
+        v1 $ns $on_vsso
+        lappend vssos $ns
+    }
+}
+set pre_end [expr {$x_pre + ([dict get $pre np] - 1) * $lg}]
+rect m1 [expr {$x_pre - 0.23}] [expr {$lp_pad - 0.115}] [expr {$pre_end + 0.23}] [expr {$lp_pad + 0.115}]
+net $drv_y [lrange $drvs 1 end] {} [list $join_x]
+v1 $join_x $drv_y
+net $on_vsso {} {} $vssos
+net $op_vddo [list $vtap_x] {} $vddos
+v1 $x_pre $g5
+
+# VDDO well with its own tap at the left edge
+set well_o [expr {$pre_end + 0.385 + 0.35}]
+vtap n $vtap_x [expr {$lp_top - $lp_w + 0.2}] [expr {$lp_top - 0.2}]
+rect nwell [expr {$vtap_x - 0.45}] [expr {$lp_top - $lp_w - 0.5}] $well_o [expr {$lp_pad + 0.35}]
+
+# replica fingers outside the first inverter's, drains of the inverter inward
+set well_l [expr {$well_o + 1.4}]
+set r_wn [dict get $replica wn]
+set r_wp [dict get $replica wp]
+set r_l [dict get $replica l]
+set x_r1 [expr {$well_l + 0.8}]
+set x_i1 [expr {$x_r1 + $lg}]
+set x_i2 [expr {$x_i1 + $lg}]
+set x_r2 [expr {$x_i2 + $lg}]
+lassign [column xmr_a $x_r1 $r_wp $r_wn $r_l] ref_a s_a - sn_a
+lassign [column xmi_a $x_i1 $r_wp $r_wn $r_l] si_a fire_a - fn_a
+lassign [column xmi_b $x_i2 $r_wp $r_wn $r_l] fire_b si_b fn_b -
+lassign [column xmr_b $x_r2 $r_wp $r_wn $r_l] s_b ref_b sn_b -
+foreach x [list $s_a $si_a $si_b $s_b] { to_vdd $x $r_wp; to_vss $x $r_wn }
+set x_fire [expr {($fire_a + $fire_b) / 2.0}]
+m1bar $fire_a $fire_b [p_mid $r_wp]
+m1bar $fire_a $fire_b [n_mid $r_wn]
+join_drains $x_fire $r_wp $r_wn
+foreach x [list $ref_a $ref_b] { join_drains $x $r_wp $r_wn }
+net $g3 [list $x_r1 $x_r2] [list $ref_a $ref_b]
+v2 $x_fire $g5
+
+# complement of fire
+set inv_l [dict get $inv l]
+set x_i3 [expr {$x_r2 + $lg + 0.2}]
+lassign [column xmi3 $x_i3 [dict get $inv wp] [dict get $inv wn] $inv_l] fireb_x s_i3
+to_vdd $s_i3 [dict get $inv wp]
+to_vss $s_i3 [dict get $inv wn]
+join_drains $fireb_x [dict get $inv wp] [dict get $inv wn]
+v1 $x_i3 $g5
+v2 $fireb_x $g4
+
+# pmos mirrors, each diode between its two outputs, the pairs mirrored about xp2
 set mw [dict get $mirror w]
 set ml [dict get $mirror l]
-set mnf [dict get $mirror nf]
-set m_dx [expr {$mnf * [pitch $ml] / 2.0 + 0.45}]
-set m_half [expr {($mnf - 1) * [pitch $ml] / 2.0 + $ml / 2.0 + 0.23}]
-set src_y [expr {$lp_bot + 0.35}]
-foreach {name dir riser} [list xm6 -1 $xab_x1 xm7 1 $xab_x2] {
-    set x [expr {$xs + $dir * $m_dx}]
-    dev $name $pfet $x $lp_bot bot w $mw l $ml nf $mnf topc 0 botc 1
-    lassign [stripes $x $ml $mnf $dir] sources drains
-    foreach s $sources { m1v $s [expr {$lp_bot + $mw - 0.3}] [expr {$vdd_y - 0.2}] }
-    foreach d $drains { v1 $d $src_y }
-    track $riser [lindex $drains 0] $src_y
-    v2 $riser $src_y
-    trunk $riser [expr {$dir < 0 ? $xb_y : $xa_y}] $src_y
+set xp_pitch [expr {[pitch $ml] + 0.66}]
+set names {xp3a xp1 xp3b xp4b xp2 xp4a}
+set drain_side {1 -1 -1 1 1 -1}
+set xp_x {}
+for {set k 0} {$k < 6} {incr k} {
+    set x [expr {$xp2 + ($k - 2.5) * $xp_pitch}]
+    lappend xp_x $x
+    lassign [fet [lindex $names $k] $plvt $x $lp_top top $mw $ml] left right
+    set dir [lindex $drain_side $k]
+    set drain [expr {$dir > 0 ? $right : $left}]
+    set source [expr {$dir > 0 ? $left : $right}]
+    to_vdd $source $mw
+    dict set xp_drain [lindex $names $k] $drain
 }
-rect m1 [expr {$xs - $m_dx - $m_half}] [expr {$lp_pad - 0.115}] [expr {$xs + $m_dx + $m_half}] [expr {$lp_pad + 0.115}]
-# the diode's drain joins the gate strap, between its gate pads when it has two
-set d [lindex [stripes [expr {$xs - $m_dx}] $ml $mnf -1] 1 0]
-set fill [expr {$mnf > 1 ? 0.165 : 0.115}]
-rect m1 [expr {$d - $fill}] [expr {$lp_pad - 0.115}] [expr {$d + $fill}] [expr {$lp_bot + 0.3}]
+foreach {first last} {0 2 3 5} {
+    m1bar [expr {[lindex $xp_x $first] - 0.12}] [expr {[lindex $xp_x $last] + 0.12}] [expr {$lp_pad + 0.05}]
+}
+foreach diode {xp1 xp2} { m1v [dict get $xp_drain $diode] [expr {$lp_top - 0.3}] $lp_pad }
+set mp_y [expr {$lp_top - 1.0}]
+set x_out [expr {$xp2 - 2.5 * $xp_pitch + 0.65}]
+set x_nd [expr {2 * $xp2 - $x_out}]
+net $mp_y [list [dict get $xp_drain xp3a] [dict get $xp_drain xp3b]] [list $x_out]
+net $mp_y [list [dict get $xp_drain xp4a] [dict get $xp_drain xp4b]] [list $x_nd]
+foreach x [list $x_pa $x_pb] {
+    v12 $x [expr {$lp_pad + 0.05}]
+    trunk $x [bias_y [expr {$x == $x_pa ? "K" : "L"}] [expr {$x == $x_pa ? 0 : 1}]] [expr {$lp_pad + 0.05}]
+}
 
-# replica of the first inverter on ref, gates and drains joined
-set ref_strap [column xrep $col_r $replica 1]
-set rsd [expr {[pitch [dict get $replica l]] / 2.0}]
-for {set k 0} {$k < [dict get $replica nn]} {incr k} { v1 [expr {$col_r + $k * $finger_pitch + $rsd}] $jog_y }
-set ref_x [expr {$ref_strap + 0.18}]
-m1v $ref_x $jog_y $ref_y
-rect m1 [expr {$ref_x - 0.115}] [expr {$ref_y - 0.2}] $load2_x [expr {$ref_y + 0.2}]
+# nmos turn-around above the mirrors, xn1 the diode on nd, xn2 on out
+set tw [dict get $turn w]
+set tl [dict get $turn l]
+set tn_dx [expr {[pitch $tl] / 2.0 + 0.45}]
+lassign [fet xn2 $nfet [expr {$xp2 - $tn_dx}] $ln_bot bot $tw $tl] out_n vss_a
+lassign [fet xn1 $nfet [expr {$xp2 + $tn_dx}] $ln_bot bot $tw $tl] vss_b nd_n
+to_vss $vss_a $tw
+to_vss $vss_b $tw
+set nd_bar $ln_pad
+m1h [expr {$xp2 - $tn_dx - 0.23}] [expr {$x_nd + 0.18}] $nd_bar
+m1v $nd_n $nd_bar [expr {$ln_bot + 0.3}]
+v12 $x_nd $nd_bar
+trunk $x_nd $mp_y $nd_bar
+set out_n_y [n_mid $tw]
+net $out_n_y [list $out_n] [list $x_out]
+trunk $x_out $mp_y $out_n_y
+net $g2 [list $x_i1 $x_i2] [list $x_out]
 
-# supply rail, n-well, and vdd to the common-mode resistor
-set well_x2 [expr {$col_r_end + 1.0}]
-tap n 1.0 [expr {$well_x2 - 0.4}] $vdd_y
-rect nwell 0.7 [expr {$ln_top + 0.6}] $well_x2 [expr {$vdd_y + 0.6}]
-set xc1_end [expr {[res_top $s1_bot [dict get $cm1 l]] - 1.0}]
-v12 $xrc1_x $xc1_end
-v12 $xrc1_x $vdd_y
-trunk $xrc1_x $xc1_end $vdd_y
+# NAND latch: xna drives EN, xnb drives ENB
+set nd_l [dict get $nand l]
+set nd_wp [dict get $nand wp]
+set nd_wn [dict get $nand wn]
+set x_na [expr {[lindex $xp_x 5] + [pitch $ml] / 2.0 + 0.145 + 1.0}]
+set cols {}
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$x_na + $k * $lg}]
+    lappend cols $x
+    lassign [column xn$k $x $nd_wp $nd_wn $nd_l] pl pr nl nr
+    to_vdd $pr $nd_wp
+    if {$k % 2} { to_vss $nr $nd_wn }
+    dict set nand_s $k [list $pl $pr $nl $nr]
+}
+lassign $cols xa1 xa2 xb1 xb2
+set lat_y [expr {$lp_top - 0.5}]
+set stack_y [n_mid $nd_wn]
+foreach {a b} {0 1 2 3} {
+    set first [dict get $nand_s $a]
+    set second [dict get $nand_s $b]
+    net $lat_y [list [lindex $first 0] [lindex $second 0]] [list [lindex $first 0]]
+    v12 [lindex $first 2] $stack_y
+    trunk [lindex $first 0] $lat_y $stack_y
+    m1bar [lindex $first 3] [lindex $second 2] $stack_y
+}
+set en_x [lindex [dict get $nand_s 0] 0]
+set enb_x [lindex [dict get $nand_s 2] 0]
+net $g1 [list $xb2] [list $en_x]
+net $g2 [list $xa2] [list $enb_x]
+net $g4 [list $xa1] [list $fireb_x]
+net $g5 [list $x_pre $x_i3 $xb1] [list $x_fire]
+
+# EN and ENB down to the switches, across the resistor band
+set en_jog [expr {$r_bot + 3.0}]
+set enb_jog [expr {$r_bot + 3.6}]
+net $en_jog {} [list $x_en $en_x]
+net $enb_jog {} [list $x_enb $enb_x]
+trunk $x_en $c3 $en_jog
+trunk $x_enb $c4 $enb_jog
+trunk $en_x $en_jog $lat_y
+trunk $enb_x $enb_jog $lat_y
+
+# out to ref resistor under the inverters
+set r3_x [expr {$x_i1 - 0.4}]
+set x_refr [expr {$x_i1 + 1.5}]
+lassign [res xr3 $r3_x $r_bot $r_out] r3a
+set r3_top [res_top $r_bot $r_out]
+v12 $r3_x [expr {$r_bot + 0.8}]
+trunk $r3_x [expr {$r_bot + 0.8}] $g2
+v2 $r3_x $g2
+track $r3_x $x_out $g2
+rect m1 [expr {$r3_x - 0.2}] [expr {$r3_top - 1.0 - 0.2}] [expr {$x_refr + 0.18}] [expr {$r3_top - 1.0 + 0.2}]
+v12 $x_refr [expr {$r3_top - 1.0}]
+trunk $x_refr [expr {$r3_top - 1.0}] $g3
+net $g3 {} [list $x_refr] [list $ref_a $ref_b]
+
+# rails, wells and taps
+set width [expr {max($bias_width, $p23_end, [lindex $cols end] + 1.2)}]
+set well_r [expr {[lindex $cols end] + 0.385 + 0.4}]
+rect m1 0.25 0.3 0.7 [expr {$vss3 + 0.3}]
+tap p $rail_x1 [expr {$width - 0.5}] $vss3
+tap n [expr {$well_l + 0.4}] [expr {$well_r - 0.4}] $vdd_y
+rect m1 [expr {$vtap_x + 0.5}] [expr {$vdd_y - 0.3}] [expr {$width - 0.5}] [expr {$vdd_y + 0.3}]
+rect nwell $well_l [expr {$vdd_y - 0.6}] $well_r [expr {$lp_pad + 0.35}]
 
 # ports
 proc port {name layer x y} {
@@ -618,11 +880,14 @@ proc port {name layer x y} {
 }
 port INP metal2 $in_x $inp_y
 port INN metal2 $in_x $inn_y
-port HIT metal2 $xo $op_hit
+port HIT metal3 $hit_x [expr {($on_hit + $op_hit) / 2.0}]
 port IBD metal1 [expr {$bias_x0 + 2 * $bias_pitch}] $ibd_y
-port VDD metal1 2.0 $vdd_y
+port VDD metal1 [expr {$width - 1.0}] $vdd_y
 port VSS metal1 2.0 $vss0
+port VDDO metal1 $vtap_x [expr {$lp_top - $lp_w / 2.0}]
+port VSSO metal2 [lindex $vssos 0] $on_vsso
 
+puts "cell [format %.2f $width] x [format %.2f [expr {$vss3 + 0.6}]]"
 select top cell
 gds write disc.gds
 quit -noprompt
