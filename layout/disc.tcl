@@ -165,13 +165,8 @@ proc res {name x0 bot spec} {
 }
 proc res_top {bot spec} { return [expr {$bot + [bar_height $spec]}] }
 
-# via1 on a resistor end, widened for the 0.35 um bars
-proc res_via {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.2}] [expr {$x + 0.18}] [expr {$y + 0.2}]
-    v1 $x $y
-}
 
-# ---------------------------------------------------------------- bias rows
+# bias rows
 
 set uw [dict get $unit w]
 set ul [dict get $unit l]
@@ -293,7 +288,7 @@ for {set k 0} {$k < $n_bias} {incr k} {
 # gate strap of both rows, IBD
 rect m1 [expr {$bias_x0 + $bias_pitch - 0.6}] [expr {$top0 + 0.16}] [expr {$bias_x0 + ($n_bias - 2) * $bias_pitch + 0.6}] [expr {$bot1 - 0.16}]
 
-# ---------------------------------------------------------------- columns
+# columns
 
 set pw [dict get $pair1 w]
 set pl [dict get $pair1 l]
@@ -349,7 +344,7 @@ dict for {unit xt} $bias_trunk {
     }
 }
 
-# ---------------------------------------------------------------- pair rows
+# pair rows
 
 set ba [expr {$vss1 + 1.1}]
 set ta [expr {$ba + $pw}]
@@ -551,7 +546,7 @@ tap p $rail_x1 [expr {$bias_width - 0.5}] $vss0
 tap p $rail_x1 [expr {$p23_end}] $vss1
 tap p $rail_x1 [expr {$p23_end}] $vss2
 
-# ---------------------------------------------------------------- resistors
+# resistors
 
 set xmc_y [expr {$vss2 + 1.0}]
 set r_bot [expr {$xmc_y + 1.6}]
@@ -568,7 +563,7 @@ set vcas_y [expr {$mc_pad + 0.05}]
 rect m1 $xmc_x [expr {$vcas_y - 0.2}] [expr {$mc_d + 0.115}] [expr {$vcas_y + 0.2}]
 m1v $mc_d [expr {$xmc_y + 0.1}] $vcas_y
 
-lassign [res xrb 1.3 $r_bot $r_bias] rb_0 rb_1 rb_top
+lassign [res xrb 1.3 $r_bot $r_bias] rb_0 rb_1
 m1v $rb_0 [expr {$vcas_y - 0.2}] [expr {$r_bot + 0.5}]
 net $vcas_y [list $mc_d $rb_0] [list $xcas]
 trunk $xcas [expr {$cas_pad + 0.06}] $vcas_y
@@ -581,7 +576,7 @@ set cm_y [expr {$r_bot + 1.6}]
 lassign [res xr1 [expr {$xcas - $lp1 / 2.0 - ($nb1 - 1) * $lp1}] $r_bot $r_load1] r1_out r1_cm
 lassign [res xr2 [expr {$xcas + $lp1 / 2.0}] $r_bot $r_load1] r2_cm r2_out
 set cm1_x [expr {$r2_out + $lp1 / 2.0 + 0.5 + [dict get $r_cm1 w] / 2.0 + 0.3}]
-lassign [res xrc1 $cm1_x $r_bot $r_cm1] rc1
+res xrc1 $cm1_x $r_bot $r_cm1
 net $out_y [list $r1_out] [list $x_on]
 net $out_y [list $r2_out] [list $x_op]
 trunk $x_on $out_via $out_y
@@ -595,7 +590,7 @@ set nb2 [dict get $r_load2 bars]
 lassign [res xr21 [expr {$xp2 - $lp2 / 2.0 - ($nb2 - 1) * $lp2}] $r_bot $r_load2] r21_out r21_cm
 lassign [res xr22 [expr {$xp2 + $lp2 / 2.0}] $r_bot $r_load2] r22_cm r22_out
 set cm2_x [expr {$r22_out + $lp2 / 2.0 + 0.5 + [dict get $r_cm2 w] / 2.0 + 0.3}]
-lassign [res xrc2 $cm2_x $r_bot $r_cm2] rc2
+res xrc2 $cm2_x $r_bot $r_cm2
 net $out_y [list $r21_out] [list $x_d2n]
 net $out_y [list $r22_out] [list $x_d2p]
 trunk $x_d2n $d2n_y $out_y
@@ -611,9 +606,9 @@ foreach {x spec} [list $cm1_x $r_cm1 $cm2_x $r_cm2 $rb_1 $r_bias] {
     m1v $x [expr {[res_top $r_bot $spec] - 0.5}] $vdd_y
 }
 
-# ---------------------------------------------------------------- logic rows
+# logic rows
 
-set fsd [expr {[pitch 0.15] / 2.0}]
+set fsd [expr {[pitch [dict get $drive l]] / 2.0}]
 set lg 1.1
 set lp_w [dict get $mirror w]
 set ln_w [dict get $turn w]
@@ -662,8 +657,8 @@ set on_half [expr {$nf_n * $fsd}]
 set vtap_x 1.3
 set xo [expr {$vtap_x + 0.75 + $op_half}]
 set join_x [expr {$xo + $op_half + 0.55}]
-dev xmo1 $nfet $xo $ln_bot bot w $wo_n l 0.15 nf $nf_n topc 0 botc 1
-dev xmo2 $pfet $xo $lp_top top w $wo_p l 0.15 nf $nf_p topc 1 botc 0
+dev xmo1 $nfet $xo $ln_bot bot w $wo_n l [dict get $drive l] nf $nf_n topc 0 botc 1
+dev xmo2 $pfet $xo $lp_top top w $wo_p l [dict get $drive l] nf $nf_p topc 1 botc 0
 set on_top [expr {$ln_bot + $wo_n + 0.275}]
 set op_bot [expr {$lp_top - $wo_p - 0.32}]
 rect m1 [expr {$xo - $on_half - 0.145}] [expr {$ln_pad - 0.115}] [expr {$join_x + 0.115}] [expr {$ln_pad + 0.115}]
@@ -736,10 +731,10 @@ set x_r1 [expr {$well_l + 0.8}]
 set x_i1 [expr {$x_r1 + $lg}]
 set x_i2 [expr {$x_i1 + $lg}]
 set x_r2 [expr {$x_i2 + $lg}]
-lassign [column xmr_a $x_r1 $r_wp $r_wn $r_l] ref_a s_a - sn_a
-lassign [column xmi_a $x_i1 $r_wp $r_wn $r_l] si_a fire_a - fn_a
-lassign [column xmi_b $x_i2 $r_wp $r_wn $r_l] fire_b si_b fn_b -
-lassign [column xmr_b $x_r2 $r_wp $r_wn $r_l] s_b ref_b sn_b -
+lassign [column xmr_a $x_r1 $r_wp $r_wn $r_l] ref_a s_a
+lassign [column xmi_a $x_i1 $r_wp $r_wn $r_l] si_a fire_a
+lassign [column xmi_b $x_i2 $r_wp $r_wn $r_l] fire_b si_b
+lassign [column xmr_b $x_r2 $r_wp $r_wn $r_l] s_b ref_b
 foreach x [list $s_a $si_a $si_b $s_b] { to_vdd $x $r_wp; to_vss $x $r_wn }
 set x_fire [expr {($fire_a + $fire_b) / 2.0}]
 m1bar $fire_a $fire_b [p_mid $r_wp]
@@ -785,9 +780,9 @@ set x_out [expr {$xp2 - 2.5 * $xp_pitch + 0.65}]
 set x_nd [expr {2 * $xp2 - $x_out}]
 net $mp_y [list [dict get $xp_drain xp3a] [dict get $xp_drain xp3b]] [list $x_out]
 net $mp_y [list [dict get $xp_drain xp4a] [dict get $xp_drain xp4b]] [list $x_nd]
-foreach x [list $x_pa $x_pb] {
+foreach {x unit row} [list $x_pa K 0 $x_pb L 1] {
     v12 $x [expr {$lp_pad + 0.05}]
-    trunk $x [bias_y [expr {$x == $x_pa ? "K" : "L"}] [expr {$x == $x_pa ? 0 : 1}]] [expr {$lp_pad + 0.05}]
+    trunk $x [bias_y $unit $row] [expr {$lp_pad + 0.05}]
 }
 
 # nmos turn-around above the mirrors, xn1 the diode on nd, xn2 on out
@@ -853,7 +848,7 @@ trunk $enb_x $enb_jog $lat_y
 # out to ref resistor under the inverters
 set r3_x [expr {$x_i1 - 0.4}]
 set x_refr [expr {$x_i1 + 1.5}]
-lassign [res xr3 $r3_x $r_bot $r_out] r3a
+res xr3 $r3_x $r_bot $r_out
 set r3_top [res_top $r_bot $r_out]
 v12 $r3_x [expr {$r_bot + 0.8}]
 trunk $r3_x [expr {$r_bot + 0.8}] $g2
