@@ -6,9 +6,9 @@ stage ``dout`` inside it) is the one drawn cell of the channel.
 ``layout/disc.tcl`` places the kit's devices with Magic's device generators
 and wires them with straight metal, and ``make layout`` writes
 ``build/gds/disc.gds``. The GDS is rebuilt from the script in CI and is not
-kept in the repository. Device sizes, the number of mirror units and the
-finger patterns are set at the top of the script, and the rows and columns
-are placed from them.
+kept in the repository. Device sizes, finger patterns, the number of mirror
+units and the resistor bars are set at the top of the script, and the rows
+and columns are placed from them.
 
 .. image:: disc_layout.png
    :width: 360
@@ -19,24 +19,45 @@ diffusion, poly, the poly resistor marker and metal 1 to 3.
 Floorplan
 ---------
 
-The cell is 31.1 um wide and 53.4 um high (1661.3 um2) and holds 43
-schematic devices. The bias diode and every mirror unit fill the bottom two
-rows. Above them the first pair sits in two rows at the left edge, its load
-resistors and common-mode resistor stand beside it, and the pair of the
-single-ended stage with the steering switches follows, mirrored about one
-axis. The load of xa to ref stands alone at the right edge. The logic row
-(trip-level replica, inverters, predriver and driver) runs under the PMOS
-row, which holds the mirror load of the single-ended stage and the logic's
-pull-ups in one n-well under the VDD rail.
+The cell is 35.9 um wide and 72.0 um high and holds 65 schematic devices.
+It is built in four bands, from the bottom:
 
-Substrate tap rails at VSS run under the bias rows, between the bias rows
-and the pairs, and between the pairs and the logic row, and are joined along
-the left edge. An n-tap rail runs along the top of the n-well. The cell has
-one VSS.
+#. The mirror array: the bias diode, every 10 uA unit and the fractional
+   sources in two rows of 8 um fingers.
+#. The pair band, two rows with a gate channel between them. The first pair
+   fills the left end. The cascodes sit in the lower row beside it, with the
+   steering switches and the hold capacitor above them in the upper row. The
+   second pair (lower row) and the third pair (upper row) stand one above
+   the other at the right end.
+#. The resistor band. The cascode bias diode lies along its bottom edge under
+   the bias resistor. The first-stage loads stand above the cascodes and the
+   second-stage loads above the second and third pairs, each pair of loads
+   with its common-mode resistor beside it. The resistor to ref stands under
+   the first inverter.
+#. The logic band: a PMOS row on the VDD rail, a gate channel, and an NMOS
+   row under the top VSS rail. The driver and predriver are at the left end,
+   then the replica and first inverter, the complement inverter, the
+   low-threshold mirror row with the turn-around pair above it, and the NAND
+   latch at the right end.
+
+Metal 1 is used inside the devices, for gate stubs and for the rails. Metal
+2 carries horizontal tracks and metal 3 vertical trunks, so a trunk crosses
+any track without contact.
+
+Substrate tap rails at VSS run under the mirror array, between the mirror
+array and the pair band, between the pair band and the resistor band, and
+along the top edge, and are joined along the left edge. The cell has one
+VSS. The VDD rail carries an n-tap inside the VDD well, which holds every
+PMOS of the logic band except the predriver and the driver. These two sit
+in their own well, tied to VDDO by a tap column at the left edge and kept
+1.4 um from the VDD well. The sources of their NMOS are on VSSO and their
+bodies on the substrate.
 
 Resistors are drawn with the kit's 0.35 um generator at the schematic's
-width. The two loads of the first pair are one generator cell of two bars
-1.48 um apart, so they share one implant window and one orientation.
+width, as bars of equal length joined in series by metal 1 at alternate
+ends. LVS merges the bars into one resistor. Each pair of loads has an even
+number of bars, so both ends of each load are at the bottom next to the
+pair band.
 
 Matching
 --------
@@ -46,56 +67,142 @@ Matching
 
    * - Devices
      - Arrangement
-   * - Bias diode, tails and hysteresis source
+   * - Bias diode xmd, the tails of dpre and dout, dpre.xmh, dout.xmk1 and xmk2
      - One 8 um finger of every two-finger unit in each of two rows, the
        upper row being the lower one turned by 180 degrees about the centre,
-       so both tails share the diode's centroid. The units are interleaved
-       along the rows, the diode and the hysteresis source are in the middle,
-       and a dummy closes each row end.
-   * - First pair (xm1 as A, xm2 as B)
-     - One 6 um finger a unit, BAAB in the lower row and ABBA in the upper
-       row, drains toward the middle of each row. A dummy with every
-       terminal on VSS closes each end of both rows. INP and INN run in a
-       channel between the rows.
-   * - Pair of the single-ended stage xm3, xm4
-     - Side by side, mirrored about one axis with their gate risers, drain
-       tracks and tail track.
-   * - Steering switches
-     - xms3, the dummy on OUTP, mirrors xms1 on OUTN about the same axis.
-   * - Mirror load xm6, xm7
-     - Side by side in the PMOS row above the pair, on one gate strap.
-   * - First stage resistors
-     - Both loads side by side in one generator cell, the common-mode
-       resistor next to them in the same orientation.
+       so every tail shares the diode's centroid. The units are interleaved
+       along the rows by weight. In the lower row xmk1, the diode and xmh are
+       in the middle. The turned position of xmk1 in the upper row holds
+       xmk2, so the keep-alive pair is point symmetric about the diode. The
+       turned position of xmh holds a dummy of its size, and a dummy closes
+       each row end.
+   * - dpre.xm1 (A), xm2 (B)
+     - One 5 um low-threshold finger a unit, BAAB in the lower row and ABBA
+       in the upper row, drains toward the middle of each row. A
+       low-threshold dummy with every terminal on VSS closes each end of both
+       rows. INP and INN run in the channel between the rows.
+   * - dpre.xm3, xm4
+     - Side by side in the lower row, mirrored about the vcas trunk, sources
+       inward on the dn and dp tracks.
+   * - dpre.xms1, xms3
+     - Mirrored about the same axis as the cascodes, drains on the OUTN and
+       OUTP trunks. xms3 is the dummy on OUTP.
+   * - dout.xm1 (A), xm2 (B) and dout.xm3 (A), xm4 (B)
+     - Each device in two fingers, ABBA between dummies on VSS, drains toward
+       the middle. The third pair stands directly above the second, so the
+       d2n and d2p trunks run straight up between them.
+   * - dout.xmr1a/b, xmr2a/b and xmi1a/b, xmi2a/b
+     - Four columns of one NMOS under one PMOS finger: replica, inverter,
+       inverter, replica.
+   * - dout.xp1 to xp4b
+     - One low-threshold row in the VDD well: xp3a, xp1, xp3b, then xp4b,
+       xp2, xp4a, so each diode is between its two outputs and the two
+       groups are mirrored about the centre of the third pair.
+   * - dout.xn1, xn2
+     - Side by side above the mirror row, on one gate strap.
+   * - dpre.xr1, xr2 and dout.xr1, xr2
+     - Each pair of loads mirrored about the centre of the stage it loads,
+       with the common-mode node between them and the common-mode resistor
+       beside them in the same orientation.
 
 Stage outputs
 -------------
 
-Both outputs of the first stage run on the same layers with the same
-lengths, from the pair rows to the loads and on to the single-ended stage.
-In the single-ended stage the drain tracks and risers of xa and xb are
-mirrored. xa also carries the track to its load resistor and the first
-inverter's gate, which xb, the mirror's diode node, does not have. The
-extracted wiring capacitance of each output is:
+The fast nodes run as short metal 3 trunks from their drains to the loads
+and the next gates. Both outputs of each stage have the same layers, and
+their trunks and tracks are mirrored about the stage's axis. The extracted
+capacitance of each node is:
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage
-     - Output
+   * - Node
      - Wiring (fF)
-     - Output
+     - Node
      - Wiring (fF)
-   * - First (dpre)
-     - OUTP
-     - 14.4
-     - OUTN
-     - 14.3
-   * - Single-ended (dout)
-     - xa
-     - 11.5
-     - xb
+   * - OUTP (dpre)
+     - 6.6
+     - OUTN (dpre)
+     - 7.2
+   * - d2n (dout)
+     - 7.6
+     - d2p (dout)
+     - 6.7
+   * - pa (dout)
+     - 15.2
+     - pb (dout)
+     - 13.6
+   * - out (dout)
+     - 10.9
+     - ref (dout)
      - 8.3
+   * - fire (dout)
+     - 9.1
+     - drv (dout)
+     - 13.5
+
+pa and pb carry most, because they rise from the third pair through the
+resistor band to the mirror row.
+
+Sizes
+-----
+
+Every size is a parameter at the top of ``layout/disc.tcl``. A device drawn
+in fingers takes the width of one finger, so the schematic width is the
+finger width times the number of fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Devices
+     - Drawn as
+   * - ``unit``
+     - disc.xmd, dpre.xmt1 to xmt5, dout.xmt1 to xmt5
+     - two fingers of ``w`` by ``l``, one in each mirror row
+   * - ``units``
+     - units in the tail of dpre (T), of the second pair (S) and of the third
+       pair (U)
+     - T, S and U unit columns
+   * - ``hyst``, ``keep``
+     - dpre.xmh, dout.xmk1 and xmk2
+     - one finger each
+   * - ``pair1``, ``pair1_rows``
+     - dpre.xm1, xm2
+     - one low-threshold finger for each A or B in the two rows
+   * - ``cascode``, ``cas_diode``, ``switch``, ``hold``
+     - dpre.xm3 and xm4, xmc, xms1 to xms3, xmk
+     - one finger each
+   * - ``pair2``, ``pair3``, ``pair23_row``
+     - dout.xm1 and xm2, dout.xm3 and xm4
+     - one finger for each A or B in the row
+   * - ``mirror``, ``turn``
+     - dout.xp1 to xp4b, dout.xn1 and xn2
+     - one finger each
+   * - ``replica``
+     - dout.xmr1a/b and xmi1a/b (``wn``), xmr2a/b and xmi2a/b (``wp``)
+     - one finger each
+   * - ``inv``, ``nand``
+     - dout.xmi3 and xmi4, xna1 to xnb4
+     - one finger each, ``wn`` for the NMOS and ``wp`` for the PMOS
+   * - ``pre``
+     - dout.xmp1 (``wn``), xmp2 (``np`` fingers of ``wp``)
+     - one NMOS and ``np`` PMOS fingers
+   * - ``drive``
+     - dout.xmo1 (``nn`` fingers of ``wn``), xmo2 (``np`` fingers of ``wp``)
+     - one multi-finger device each
+   * - ``r_load1``, ``r_cm1``, ``r_bias``
+     - dpre.xr1 and xr2, xrc, xrb
+     - ``bars`` bars of ``l / bars``
+   * - ``r_load2``, ``r_cm2``, ``r_out``
+     - dout.xr1 and xr2, xrc, xr3
+     - ``bars`` bars of ``l / bars``
+
+The wiring assumes an even number of bars for the loads, one bar for the
+common-mode resistors and the resistor to ref, and an odd number for
+``r_bias``. The drain tracks lie over the diffusion, so the first pair's
+fingers must stay at least 3.2 um wide, the cascodes 1.8 um, the second and
+third pairs' fingers 1.3 um and ``hyst`` and ``keep`` 2 um.
 
 Ports
 -----
@@ -107,9 +214,11 @@ Every port is labelled in the top cell with the schematic's name.
 
    * - Port
      - Layer
-   * - INP, INN, HIT
+   * - INP, INN, VSSO
      - metal 2
-   * - IBD, VDD, VSS
+   * - HIT
+     - metal 3
+   * - IBD, VDD, VSS, VDDO
      - metal 1
 
 Checks
@@ -118,12 +227,9 @@ Checks
 ``signoff run signoff/disc.toml`` checks the cell with the KLayout DRC deck
 and Magic's full rule set, matches it against ``ip/disc.spice`` with netgen,
 extracts its capacitance, and judges the specification's offset row on the
-extracted netlist over 40 mismatch samples in ss_hot and ss_cold. DRC, LVS
-and the capacitances above come from ``signoff run signoff/disc.toml --only
-drc,lvs,pex`` of 23 December 2026, 00:37 UTC, on the script and netlists
-committed with this page. The offset row of the same cell is in the README's
-results table of the drawn discriminator, and in the sign-off run of the
-channel (3.02 mV in ss_hot and 2.60 mV in ss_cold).
+extracted netlist over 40 mismatch samples in ss_hot and ss_cold. The
+figures below come from the run of 23 December 2026, 05:11 UTC, on the
+script and netlists committed with this page, which passed.
 
 .. list-table::
    :header-rows: 1
@@ -133,19 +239,19 @@ channel (3.02 mV in ss_hot and 2.60 mV in ss_cold).
    * - DRC
      - no violation
    * - LVS
-     - 43 devices and 6 ports match
+     - 65 devices and 8 ports match
+   * - Area
+     - 2527.9 um2
    * - Wiring capacitance
-     - 221.1 fF
+     - 282.6 fF
+   * - Offset sigma, 40 samples
+     - 2.80 mV in ss_hot, 2.67 mV in ss_cold (at most 5 mV)
+   * - Planted fault
+     - caught by LVS
 
 The extracted netlist draws one mismatch sample for every finger, so the
 schematic writes the replica and the first inverter finger by finger too.
-Written as single multi-finger devices they simulated 2 mV better than the
-drawn cell (Design failures, section "Offset of the drawn limiting
-discriminator").
 
-The sign-off configuration of the channel simulates the extracted netlist in
-every bench that contains the discriminator.
-
-The planted layout fault straps the drain of one A finger of the upper pair
-row to the OUTP track in place of OUTN, which LVS reports as one more
-nfet_01v8 group than the schematic has.
+The planted layout fault puts the drain of the last A unit of the upper
+first-pair row on the dp track in place of dn, which LVS reports as one
+more nfet_01v8_lvt group than the schematic has.
