@@ -19,7 +19,8 @@ diffusion, poly, the poly resistor marker and metal 1 to 3.
 Floorplan
 ---------
 
-The cell is 35.9 um wide and 72.0 um high and holds 65 schematic devices.
+The cell is 35.4 um wide and 71.4 um high (2527.9 um2) and holds 65
+schematic devices.
 It is built in four bands, from the bottom:
 
 #. The mirror array: the bias diode, every 10 uA unit and the fractional
