@@ -10,8 +10,8 @@ xm1 d2n INP tail2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.30
 xm2 d2p INN tail2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * loads, gain of about 4 at 0.2 ns
-xr1 d2n cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
-xr2 d2p cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
+xr1 d2n cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=26
+xr2 d2p cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=26
 
 * Common drop of about 0.1 V. The third pair's drains hang one low-threshold
 * V_GS below VDD, so this keeps its tail below them at ss_cold.
@@ -34,10 +34,10 @@ xp3b out pa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 
 xp4a nd pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp4b nd pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Keep-alive, 3 uA in each diode. A mirror that steering has turned off wakes
+* Keep-alive, 2 uA in each diode. A mirror that steering has turned off wakes
 * up slowly, and the two cancel at the output.
-xmk1 pa IBD VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-xmk2 pb IBD VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmk1 pa IBD VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmk2 pb IBD VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * turns the second side's current down onto the output
 xn1 nd nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
