@@ -1,17 +1,17 @@
 .subckt dout INP INN HIT EN ENB IBD VDD VSS VDDO VSSO
 
-* second stage tail, three units for 30 uA
-xmt1 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmt2 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmt3 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* second stage tail, three units of 8 uA for 24 uA
+xmt1 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
+xmt2 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
+xmt3 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
 
 * second pair, short for speed, 1.1 um2 of gate for its offset
 xm1 d2n INP tail2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xm2 d2p INN tail2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * loads, gain of about 4 at 0.2 ns
-xr1 d2n cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=26
-xr2 d2p cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=26
+xr1 d2n cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
+xr2 d2p cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
 
 * Common drop of about 0.1 V. The third pair's drains hang one low-threshold
 * V_GS below VDD, so this keeps its tail below them at ss_cold.
@@ -43,10 +43,11 @@ xmk2 pb IBD VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=
 xn1 nd nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn2 out nd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* The output rests on the trip level through about 5 kOhm, this resistor and
-* the replica's own 1/g_m, so the steered 40 uA holds it about 0.2 V either
-* side of the first inverter's trip point.
-xr3 out ref VSS sky130_fd_pr__res_high_po w=0.5 l=2.3
+* The output rests on the trip level through about 6.5 kOhm, this resistor and
+* the replica's own 1/g_m, so the steered 40 uA holds it 0.2 to 0.3 V either
+* side of the first inverter's trip point and the inverter's crowbar current
+* stays small at idle.
+xr3 out ref VSS sky130_fd_pr__res_high_po w=0.5 l=5
 
 * trip level, fingers of the first inverter with input and output joined
 xmr1a ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78

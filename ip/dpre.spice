@@ -31,15 +31,15 @@ xr2 OUTP cm VSS sky130_fd_pr__res_high_po w=0.5 l=19
 * when fully steered, at ff with high resistors and 1.98 V.
 xrc VDD cm VSS sky130_fd_pr__res_high_po w=1 l=11
 
-* hysteresis current, 1/4 of a unit
-xmh hsrc IBD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hysteresis current, 1.75 uA for about 5 mV at DIN
+xmh hsrc IBD VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=1 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * Steering into OUTN while EN is high, otherwise into cm. EN and ENB overlap
 * high, so hsrc never loses its path.
 xms1 OUTN EN hsrc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xms2 cm ENB hsrc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Holds hsrc while EN and ENB change. Alone, the switches' gate charge moved
-* it by more than 0.1 V, and 2.5 uA restores it only slowly.
+* it by more than 0.1 V, and 1.75 uA restores it only slowly.
 xmk VSS hsrc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dummy, balances OUTN
