@@ -46,7 +46,7 @@ set noaskquit
 let twopi = 2*pi
 
 * gain-path devices by model, diodes left out as they sit at V_DS = V_GS
-set nreg = ( xpre.xmt1 xpre.xmt2 xpre.xmt3 xpre.xmt4 xpre.xmt5 xpre.xm3 xpre.xm4 xout.xmt1 xout.xmt2 xout.xmt3 xout.xm1 xout.xm2 xout.xmt4 xout.xmt5 xout.xm3 xout.xm4 xout.xn2 )
+set nreg = ( xpre.xmt1 xpre.xmt2 xpre.xmt3 xpre.xmt4 xpre.xm3 xpre.xm4 xout.xmt1 xout.xmt2 xout.xm1 xout.xm2 xout.xmt4 xout.xmt5 xout.xm3 xout.xm4 xout.xn2 )
 set nlvt = ( xpre.xm1 xpre.xm2 )
 set plvt = ( xout.xp3a xout.xp3b xout.xp4a xout.xp4b )
 

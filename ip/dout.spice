@@ -1,15 +1,14 @@
 .subckt dout INP INN HIT EN ENB IBD VDD VSS VDDO VSSO
 
-* second stage tail, three units of 8 uA for 24 uA
-xmt1 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
-xmt2 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
-xmt3 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
+* second stage tail, two units for 20 uA
+xmt1 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmt2 tail2 IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * second pair, short for speed, 1.1 um2 of gate for its offset
 xm1 d2n INP tail2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xm2 d2p INN tail2 VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.25 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
-* loads, gain of about 4 at 0.2 ns
+* loads, gain of about 3.5 at 0.21 ns in ss_hot
 xr1 d2n cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
 xr2 d2p cm2 VSS sky130_fd_pr__res_high_po w=0.5 l=28
 

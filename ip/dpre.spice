@@ -1,11 +1,10 @@
 .subckt dpre INP INN OUTP OUTN EN ENB IBD VDD VSS
 
-* tail, five units of 8 uA for 40 uA
-xmt1 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
-xmt2 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
-xmt3 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
-xmt4 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
-xmt5 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
+* tail, four units for 40 uA
+xmt1 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmt2 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmt3 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmt4 tail IBD VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * Low-threshold pair, because a regular one at 0.86 V leaves its tail under
 * V_DSAT + 0.1 V at ss_cold once the whole tail current is steered to one side.
@@ -19,8 +18,8 @@ xm4 OUTP vcas dp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 * The cascode gate stands one long diode above the tail, so the pair's drains follow
 * the input common mode and the pair keeps its V_DS at every corner.
 xmc vcas vcas tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrb VDD vcas VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * about 2 uA, taken from the tail
+xrb VDD vcas VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * loads, gain of about 5 at 0.26 ns in ss_hot
 xr1 OUTN cm VSS sky130_fd_pr__res_high_po w=0.5 l=19

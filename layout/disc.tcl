@@ -3,9 +3,9 @@ load disc -force
 # sizes, w and l of one finger
 # mirror unit, 16/1 nf 2, one finger in each bias row
 set unit {w 8 l 1}
-set units {T 5 S 3 U 2}
-set hyst {w 4 l 1}
-set keep {w 4.8 l 1}
+set units {T 4 S 2 U 2}
+set hyst {w 2.8 l 1}
+set keep {w 3.2 l 1}
 
 # first stage
 set pair1 {w 5 l 0.5}
@@ -31,11 +31,11 @@ set drive {wn 4 nn 4 wp 3 np 16 l 0.15}
 
 # resistors, total l drawn as bars in series
 set r_load1 {w 0.5 l 19 bars 2}
-set r_cm1 {w 1 l 6 bars 1}
+set r_cm1 {w 1 l 11 bars 1}
 set r_bias {w 0.35 l 100 bars 9}
 set r_load2 {w 0.5 l 28 bars 2}
 set r_cm2 {w 1 l 10 bars 1}
-set r_out {w 0.5 l 2.3 bars 1}
+set r_out {w 0.5 l 5 bars 1}
 
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
