@@ -310,3 +310,53 @@ settling fell to 13.0 us, still over the 11.5 us budget, because the string
 string and the tree keeps the filter near the coupling's 1 us at tt. Power-up
 settling is 6.0 to 10.7 us over the five corners, and a code step settles in
 3.4 to 6.1 us (schematic, ``signoff sim`` of bench settle at each corner).
+
+Third discriminator, first cuts
+-------------------------------
+
+The third discriminator was designed on the schematic against bench stages
+at the five locked corners and the five crossings. The cases below failed on
+the way. Figures are from the schematic.
+
+A regular first pair (16/0.5) at VTH of about 0.86 V took a V_GS of 0.74 V
+at ss_cold with the whole tail steered to one side, which left the tail
+0.11 to 0.13 V against the 0.17 V that it needs. The pair is now
+nfet_01v8_lvt (20/0.5).
+
+With a plain low-threshold mirror as the single-ended stage, the drain of
+its output side rests near the first inverter's trip, and its tail follows
+a common mode near VDD, so it had no drain voltage at any corner. The stage
+now mirrors both sides through pfet_01v8_lvt diodes into the output and an
+NMOS turn-around, so the output level is set by the replica and not by the
+pair.
+
+A one-finger replica behind 5 kOhm moved by 0.3 V under the output's 40 uA
+swing, so the output rested 0.5 V from the real trip level and the NMOS
+mirror's output device went into triode when HIT rose. The replica has two
+fingers and the output reaches it through a resistor, about 5 kOhm in all.
+
+The first pair lacked 30 to 54 mV of V_DS at full overdrive, because the
+cascode's bias diode (0.5/2) gave too little V_GS and the cascode's own V_GS
+rose at full current. The bias diode is 0.42/6, on the tail node.
+
+Steering turned off one low-threshold diode and the NMOS diode at idle, and
+the output took 0.7 ns to cross the trip. A keep-alive of 2 uA in each diode
+cut that to about 0.4 ns.
+
+With the NAND latch alone, the switches' gate charge still moved the
+switched node by 118 mV at ss_hot, because only the hysteresis current
+restores it. A 4/2 MOS capacitor on that node holds it, and the node then
+moves 29 to 82 mV over the corners and crossings.
+
+In the first cut the second pair lost its drain voltage at full overdrive
+(84 mV of headroom at ss_hot and 36 mV at ff_rchigh_hot), since its gate sat
+just under VDD while its drain fell by I_2 R_2. The first tail went from 50
+to 40 uA and its common drop to about 0.15 V, and the second tail from 30 to
+20 uA, which leaves at least 122 mV over every corner and crossing. The same
+change brought the discriminator's current at tt from 218 to 181 uA. The
+output resistor to the replica went from 2.3 to 5 um long to cut the first
+inverter's crowbar current.
+
+An AC analysis at the exact balance gave a false first pole of 3 ns, because
+there the latch sits at its own trip and feeds the hysteresis current back.
+Bench stages takes its gains with the output 25 mV above the trip level.
