@@ -19,7 +19,7 @@ diffusion, poly, the poly resistor marker and metal 1 to 3.
 Floorplan
 ---------
 
-The cell is 35.4 um wide and 71.4 um high (2527.9 um2) and holds 65
+The cell is 35.4 um wide and 71.4 um high (2527.9 um2) and holds 63
 schematic devices.
 It is built in four bands, from the bottom:
 
@@ -130,20 +130,27 @@ capacitance of each node is:
      - d2p (dout)
      - 6.7
    * - pa (dout)
-     - 15.2
+     - 14.9
      - pb (dout)
-     - 13.6
+     - 13.1
    * - out (dout)
      - 10.9
      - ref (dout)
-     - 8.3
+     - 8.0
    * - fire (dout)
      - 9.1
      - drv (dout)
      - 13.5
 
-pa and pb carry most, because they rise from the third pair through the
-resistor band to the mirror row.
+pa and pb carry most, because they rise from the keep-alive sources in the
+mirror array and the third pair through the resistor band to the mirror row.
+The wiring slows the cell noticeably. Bench sense at ss_hot fires on 4 mV
+held for 100 ns after 4.43 ns with the extracted cell, 2.90 ns with its
+capacitors deleted and 2.83 ns on the schematic. Deleting the capacitors of
+one group at a time saves 0.46 ns on d2n and d2p, 0.45 ns on pa, pb and nd,
+0.36 ns on fire, fireb, en and enb, and 0.06 to 0.27 ns on each of the other
+groups of the table. A re-wire that took 0.5 to 1 fF off each of these
+nodes gave no measurable change and was not kept.
 
 Sizes
 -----
@@ -159,7 +166,7 @@ finger width times the number of fingers.
      - Devices
      - Drawn as
    * - ``unit``
-     - disc.xmd, dpre.xmt1 to xmt5, dout.xmt1 to xmt5
+     - disc.xmd, dpre.xmt1 to xmt4, dout.xmt1, xmt2, xmt4 and xmt5
      - two fingers of ``w`` by ``l``, one in each mirror row
    * - ``units``
      - units in the tail of dpre (T), of the second pair (S) and of the third
@@ -229,7 +236,7 @@ Checks
 and Magic's full rule set, matches it against ``ip/disc.spice`` with netgen,
 extracts its capacitance, and judges the specification's offset row on the
 extracted netlist over 40 mismatch samples in ss_hot and ss_cold. The
-figures below come from the run of 23 December 2026, 05:11 UTC, on the
+figures below come from the run of 23 December 2026, 05:26 UTC, on the
 script and netlists committed with this page, which passed.
 
 .. list-table::
@@ -240,13 +247,13 @@ script and netlists committed with this page, which passed.
    * - DRC
      - no violation
    * - LVS
-     - 65 devices and 8 ports match
+     - 63 devices and 8 ports match
    * - Area
      - 2527.9 um2
    * - Wiring capacitance
-     - 282.6 fF
+     - 267.6 fF
    * - Offset sigma, 40 samples
-     - 2.80 mV in ss_hot, 2.67 mV in ss_cold (at most 5 mV)
+     - 3.50 mV in ss_hot, 3.26 mV in ss_cold (at most 5 mV)
    * - Planted fault
      - caught by LVS
 
