@@ -262,3 +262,133 @@ small transistor decks (Q1 to Q5). No requirement was eased.
        but this is open, and the crossing ss_rclow_cold fails with it.
      - Rows function, yield_72fc and recovery in ss_cold, and the crossing
        runs at slow and cold (``make crossings``).
+
+Revision 3 of the discriminator
+-------------------------------
+
+The second discriminator, drawn and extracted at code 17, was probed node by
+node at single corners (G1 to G5), and the plan's third revision, written
+from those findings, was read by hand against the same cases (U1 to U5). The
+lock gained the corner ss_rclow_cold (slow transistors with low resistors and
+capacitors, 1.62 V, 0 C). No requirement was eased. Figures of the fixes are
+from the bench stages (schematic, five locked corners and five crossings),
+the channel bench with the extracted cell, and the settle bench, at code 23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ss_rclow_cold, 72 fC gave no hit (79.9 mV at DIN against a DAC
+       level of 42 mV). The first stage's common mode, set by a resistor
+       from VDD, rose to 1.09 to 1.21 V while the next stage's PMOS diode
+       held its other drain at 0.41 V, so the pair device kept 0.12 V of
+       V_DS against 0.10 V of V_DSAT at the trip.
+     - serious
+     - A cascoded low-threshold first pair whose cascode gate stands one
+       long diode above the tail, so its drains follow the input common
+       mode. Small common drops under VDD for both resistor-loaded stages,
+       sized from the second pair's drain voltage at full overdrive. A
+       single-ended stage with low-threshold PMOS mirrors, so no regular
+       PMOS V_GS stands in series with a pair. The least V_DS minus V_DSAT
+       over the gain path is 122 mV (ss_hot) to 207 mV over the five
+       corners and five crossings, and the channel handles every pulse at
+       ss_rclow_cold.
+     - Row disc_headroom (at least 100 mV at every corner). Every row
+       without corners of its own, now also at ss_rclow_cold. The crossing
+       runs (``make crossings``), which run bench stages too.
+   * - G2
+     - 4 mV held 1 ns in ss_hot gave no hit, and held 100 ns fired after
+       7.16 ns. Two stages of gain 2.2 to 3.4 put about 8 of gain ahead of
+       the first inverter.
+     - serious
+     - Three stages with gains of 5.0, 3.6 and 2.1 at ss_hot (38 in all,
+       time constants summing to 0.76 ns) on the schematic. The 1 ns case
+       still gives no hit, and the 100 ns case fires after 2.83 ns on the
+       schematic and 4.43 ns with the extracted cell, whose wiring adds
+       about 1.5 ns (Discriminator layout, section Stage outputs). Both
+       stay on the pending list.
+     - Rows sense and sense_held. Bench stages prints each stage's gain
+       and time constant.
+   * - G3
+     - Offset sigma rose from 1.2 to 3.0 mV, with 1.75 mV from the second
+       stage alone.
+     - moderate
+     - The later stages sit behind a first-stage gain of about 5. The first
+       pair is nfet_01v8_lvt for the tail's headroom, and its mismatch slope
+       (5.46 mV um in the kit against 3.36 mV um for nfet_01v8) gives about
+       2.4 mV at 20/0.5. The extracted sigma is 3.50 mV (ss_hot) and
+       3.26 mV (ss_cold), within the 5 mV limit and over the 2 mV budget.
+     - Row offset_sigma on the extracted cell (40 samples, ss_hot and
+       ss_cold). The threshold scan over samples (``make scan``).
+   * - G4
+     - The hysteresis switch broke before it made: its node fell to 0.07 to
+       0.2 V and the first stage's output jumped 8 to 67 mV at each edge of
+       HIT.
+     - moderate
+     - The switches are driven by a cross-coupled NAND pair, so EN and ENB
+       are both high while they change, and a 4/2 MOS capacitor holds the
+       switched node against the switches' gate charge. The node moves 29
+       to 82 mV over the corners and crossings (schematic). The first
+       inverter is two fingers of 0.6/0.15 and 1.2/0.15 beside a replica of
+       the same fingers.
+     - Bench stages prints ``hswing_mv``. The channel bench's release lag.
+   * - G5
+     - After power-up VTH came within 0.5 mV only after 25.6 us at ss_cold,
+       longer than the channel bench's 23 us wait.
+     - moderate
+     - The tree's PMOS gates are pfet_01v8_lvt (8/0.35) and the filter
+       resistor is 34 kOhm. VTH settles in 6.0 to 10.7 us after power-up
+       and in 3.4 to 6.1 us after a code step over the five corners
+       (Design failures, section "VTH settling after power-up").
+     - Rows vth_settle and vth_settle_step (at most 11.5 us at every
+       corner).
+   * - U1
+     - A first stage of gain 8 under a cascode needs the top of its loads at
+       1.85 V during 480 fC, and a 2/0.15 second pair adds 1.6 mV of
+       offset.
+     - serious
+     - First stage gain 4.2 to 5.8 over the corners (5.0 at ss_hot) with
+       2/0.15 cascodes. Second pair 4.5/0.25 (1.1 um2 of gate).
+     - Bench stages. Row offset_sigma.
+   * - U2
+     - A regular PMOS diode in the single-ended stage takes about 1.21 V at
+       ss_cold and leaves its pair a 10 mV window of input common mode.
+     - serious
+     - The single-ended stage's diodes and mirrors are pfet_01v8_lvt, and
+       the output is referred to the replica through 5 um of res_high_po
+       and the replica's own resistance.
+     - Row disc_headroom. Rows at ss_cold and ss_rclow_cold.
+   * - U3
+     - The budgeted poles with a 10 kOhm output node give a release lag of
+       1.8 to 1.9 ns and a 72 fC delay of about 1.6 ns.
+     - moderate
+     - Time constants summing to 0.55 to 0.76 ns over the locked corners on
+       the schematic. With the extracted cell the discriminator's delay at
+       72 fC is 1.71 to 2.75 ns and its release lag 2.07 to 3.26 ns, over
+       the 1.2 to 1.5 ns budgets, because of the cell's wiring and of the
+       0.9 ns that the first inverter, the predriver and the driver take at
+       ss_hot. Not met.
+     - The channel bench's ``disc_delay_72_ns``, ``disc_delay_480_ns``,
+       ``release_72_ns`` and ``release_480_ns``. Bench stages prints
+       ``delay20_ns``, ``delay450_ns`` and ``release_ns``.
+   * - U4
+     - Settling to 0.5 mV from a 0.85 V power-up step takes 7.4 time
+       constants, so a 1 us budget cannot be met with 45 kOhm and 20 pF.
+     - moderate
+     - Settling budgeted as a time, and met as in G5.
+     - Rows vth_settle and vth_settle_step.
+   * - U5
+     - A supply-tracking replica coupled through a few picofarads into VTH's
+       20 pF filter to VSS moves VTH by at most 0.09 of VDD.
+     - serious
+     - Belongs to the channel's supply revision, which is not built yet. The
+       VTH filter still returns to VSS, and the supply rejection is not
+       measured.
+     - Not covered yet. The row supply_rejection comes with the supply
+       revision.
