@@ -360,3 +360,44 @@ inverter's crowbar current.
 An AC analysis at the exact balance gave a false first pole of 3 ns, because
 there the latch sits at its own trip and feeds the hysteresis current back.
 Bench stages takes its gains with the output 25 mV above the trip level.
+
+Sensitivity with the third discriminator
+----------------------------------------
+
+Row sense is missed with the third discriminator too, and row sense_held,
+which asks the same 4 mV held for 100 ns to fire within 2 ns, is missed as
+well. Both stay on the pending list. All runs are bench sense in ss_hot with
+VTH from the DAC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Cell
+     - 1 ns hits
+     - 100 ns delay (ns)
+   * - 1
+     - first cut: tails of 50, 30 and 20 uA, 12 and 18 kOhm loads
+       (schematic)
+     - 0
+     - 2.72
+   * - 2
+     - tails of 40, 24 and 20 uA, and variants of the output resistor, the
+       inverter and replica fingers and the driver (schematic)
+     - 0
+     - 2.65 to 2.84
+   * - 3, committed
+     - tails of 40, 20 and 20 uA, drawn and extracted
+     - 0 (0 on the schematic)
+     - 4.43 (2.83 on the schematic)
+
+On the schematic at ss_hot the held case splits into about 0.58 ns for the
+first stage, which must come back from the 48 mV idle (its time constant
+times ln(52/4)), 0.26 ns for the second stage, 0.50 ns for the single-ended
+stage, 0.60 ns for the first inverter, 0.24 ns for the predriver and 0.39 ns
+for the driver. Wider inverter and replica fingers saved 0.18 ns for 15 uA
+more at tt. The extracted cell adds about 1.5 ns through the capacitance of
+its wiring (Discriminator layout, section Stage outputs), and a re-wire of
+the fast nodes that took 0.5 to 1 fF off each changed nothing measurable.
+Meeting 2 ns needs both a faster back end than the 200 uA budget allows and
+a floorplan that keeps the mirror and second-stage nodes near 5 fF.
