@@ -191,7 +191,7 @@ def characteristics(folder, config, where=""):
     steps = [one(spec, "model", corner, "vth_step_mv") for corner in CORNERS]
     body.append(["Threshold step per code, DAC step over the gain", *[number(step / gain, 2) for step, gain in zip(steps, gains)],
                  "fC", kind(spec, "model")])
-    lines += ["Further figures at the four corners:", ""]
+    lines += ["Further figures at the five locked corners:", ""]
     lines += list_table(["Figure", *CORNERS, "Unit", "Netlist"], body, [32, 8, 8, 8, 8, 8, 6, 18])
     lines += [""]
 

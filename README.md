@@ -199,7 +199,7 @@ for example `make scan JOBS=2`.
 | Command | What it does |
 |---|---|
 | `make threshold` | Repeats the 48 fC scan over all 32 codes at typical and rewrites `benches/threshold.inc` with the highest code that fires. |
-| `make scan` | Effective threshold in fC with the committed code, at the four corners and over 40 mismatch samples in ss_hot, ss_cold and ff_cold (`doc/scan.rst`). |
+| `make scan` | Effective threshold in fC with the committed code, at the five locked corners and over 40 mismatch samples in ss_hot, ss_cold and ff_cold (`doc/scan.rst`). |
 | `make crossings` | Each block's shortest bench at the crossings of supply, temperature, transistor and passive corners that the locked corners skip (`doc/crossings.rst`). |
 | `make record-width` | Width and delay against charge from 72 to 480 fC in 2 fC steps on the model at every corner, with the transistor channel at 72, 240 and 480 fC (`doc/record_width.rst`, `doc/width_charge.png`, `doc/walk.png`). |
 | `make record-rate` | Baseline shift and width change under 240 fC at 10 MHz on the model at tt and ss_hot, with 20 pulses on transistors (`doc/record_rate.rst`). Both records come from one signoff run, so `make -k record-width record-rate` writes both pages even when a row is missed. |
