@@ -67,6 +67,8 @@ def cases(run):
             if case.status == "missed" and not row.stretch:
                 where = " ".join(filter(None, [case.corner, case.condition]))
                 missed.append(f"{row.name} at {where}: {figure(case.value)} {row.unit}".rstrip())
+        if row.unnamed and not row.stretch:
+            missed.append(f"{row.name} at {row.unnamed} more of its cases, which the report does not name")
     return lines, missed, unmeasured
 
 

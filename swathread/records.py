@@ -17,7 +17,7 @@ import numpy as np
 from swathread import ConfigError, MeasureError
 from swathread.cli import guarded, run_folder
 from swathread.pulse import analyse
-from swathread.specrun import figure, list_table, load, run_words
+from swathread.specrun import figure, list_table, load, missed_where, run_words
 from swathread.table import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -402,9 +402,8 @@ def missed_words(run, bench):
             text += [f"Row {row.name} has no figure at {', '.join(absent)}.", ""]
         missed = [case for case in row.cases if case.status == "missed"]
         if missed:
-            where = ", ".join(f"{case.corner} ({figure(case.value)} {row.unit})" for case in missed)
             kind = "stretch row" if row.stretch else "row"
-            text += [f"The {kind} {row.name} ({row.limits} {row.unit}) is missed at {where}.", ""]
+            text += [f"The {kind} {row.name} ({row.limits} {row.unit}) is missed at {missed_where(row, missed)}.", ""]
     return text
 
 

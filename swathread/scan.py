@@ -12,7 +12,7 @@ from pathlib import Path
 from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
 from swathread.code import read_code
-from swathread.specrun import commit_words, figure, list_table, load, run_words, source_commit
+from swathread.specrun import commit_words, figure, list_table, load, missed_where, run_words, source_commit
 
 TITLE = "Threshold scan"
 NOMINAL, SAMPLED, PEAK, GAIN = "threshold", "threshold_mismatch", "threshold_peak", "gain"
@@ -79,8 +79,7 @@ def page(run, code, commit):
             text += [f"Row {row.name} was not measured: {row.fault}", ""]
         missed = [case for case in row.cases if case.status == "missed"]
         if missed and not row.stretch:
-            where = ", ".join(f"{case.corner} ({figure(case.value)} {row.unit})" for case in missed)
-            text += [f"Row {row.name} ({row.limits} {row.unit}) is missed at {where}.", ""]
+            text += [f"Row {row.name} ({row.limits} {row.unit}) is missed at {missed_where(row, missed)}.", ""]
 
     text += ["Mismatch", "--------", ""]
     if sampled.cases:

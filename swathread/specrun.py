@@ -55,6 +55,8 @@ class Row:
     fault: str = ""
     status: str = ""
     cases: list = field(default_factory=list)
+    # missed cases that the report counts but does not name
+    unnamed: int = 0
 
     @property
     def limits(self):
@@ -157,7 +159,9 @@ def judge(report, rows, statuses):
 
     signoff judges a row and names its worst case with the count of cases
     outside the limits, so a case's status is known where the row is met, where
-    every case is missed, or where the worst case alone is.
+    every case is missed, or where the worst case alone is. Where some but not
+    all of the others are missed too, they are "not named" and the row counts
+    them in unnamed.
     """
     spec = report["checks"]["spec"]
     items = {item.get("name"): item for item in spec.get("items", []) if isinstance(item, dict)}
@@ -213,8 +217,10 @@ def judge(report, rows, statuses):
             for case in row.cases:
                 case.status = "missed" if case is worst[0] else "met"
         else:
-            raise MeasureError(f"row {row.name}: the report names only the worst of {outside} missed cases "
-                               f"({found.group('where')}), so the others have no status")
+            # the report names only the worst miss, so the others keep no status of their own
+            for case in row.cases:
+                case.status = "missed" if case is worst[0] else "not named"
+            row.unnamed = outside - 1
 
 
 def cell_netlists(folder, cells):
@@ -340,3 +346,12 @@ def list_table(header, lines, widths=None):
 
 def figure(value):
     return f"{value:.4g}"
+
+
+def missed_where(row, missed):
+    """Where a row is missed, with the misses that the report counts but does not name."""
+    where = ", ".join(f"{case.corner} ({figure(case.value)} {row.unit})" for case in missed)
+    if row.unnamed:
+        others = len(row.cases) - len(missed)
+        where += f", and at {row.unnamed} of its {others} other cases, which the report does not name"
+    return where

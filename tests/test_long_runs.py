@@ -480,14 +480,16 @@ def test_scan_page_names_no_miss_of_a_met_row(tmp_path, monkeypatch):
     assert "missed" not in page.read_text()
 
 
-def test_scan_page_refuses_a_report_that_names_one_of_two_misses(tmp_path, monkeypatch):
+def test_scan_page_counts_the_misses_that_the_report_does_not_name(tmp_path, monkeypatch):
     nominal = {"tt": (48, 46.7, 0.988), "ss_hot": (54, 47.1, 0.87), "ff_cold": (44, 45.0, 1.04)}
     gain = ("missed", words(1.04, "mV/fC", "at least 0.9, at most 1", "ff_cold", [0.988, 0.87, 1.04], 2))
     config, folder, include = scan_folder(monkeypatch, tmp_path, nominal=nominal, gain=gain)
     page = tmp_path / "scan.rst"
-    with pytest.raises(MeasureError, match="only the worst of 2 missed cases"):
-        scan_main([config, str(folder), str(include), str(page)])
-    assert not page.exists()
+    scan_main([config, str(folder), str(include), str(page)])
+    flat = " ".join(page.read_text().split())
+    assert ("Row gain (at least 0.9, at most 1 mV/fC) is missed at ff_cold (1.04 mV/fC), and at 1 of "
+            "its 2 other cases, which the report does not name.") in flat
+    assert "ss_hot (0.87" not in flat
 
 
 @pytest.mark.parametrize("row", ["gain", "threshold_mismatch"])
