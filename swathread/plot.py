@@ -43,10 +43,17 @@ def run_code(run, include=INCLUDE):
     deck = run / "run.sp"
     if not deck.is_file():
         raise MeasureError(f"{deck}: no such file")
-    given = GIVEN_CODE.findall(deck.read_text())
-    if given:
-        return check_code(given[-1], f"{deck}: "), True
-    return read_code(include), False
+    # the deck holds the include's code inlined, and signoff appends a code given with
+    # --at after it and names the run folder after it
+    found = GIVEN_CODE.findall(deck.read_text())
+    if "_code_" in run.name:
+        if not found:
+            raise MeasureError(f"{deck}: the run was given a code, but the deck sets none")
+        return check_code(found[-1], f"{deck}: "), True
+    committed = read_code(include)
+    if found and check_code(found[-1], f"{deck}: ") != committed:
+        raise MeasureError(f"{deck}: the run used code {found[-1]}, but {include} commits {committed}")
+    return committed, False
 
 
 def corner_of(run):

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from swathread import ConfigError, MeasureError
-from swathread.plot import main as plot_main, note, run_code
+from swathread.code import read_code
+from swathread.plot import INCLUDE, main as plot_main, note, run_code
 from swathread.pulse import analyse
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,12 +35,13 @@ def hit_table(path):
     return columns
 
 
-def channel_run(folder, corner="tt", given=None):
+def channel_run(folder, corner="tt", given=None, committed=None):
+    committed = read_code(INCLUDE) if committed is None else committed
     run = folder / "spec" / "channel" / (corner + (f"_code_{given}.0" if given is not None else ""))
     run.mkdir(parents=True)
     hit_table(run / "hit.dat")
     (run / "cells.spice").write_text("* The cells of bench channel\n* disc, extracted by Magic\n")
-    (run / "run.sp").write_text("swathread channel\n.end\n.param vdd=1.62\n"
+    (run / "run.sp").write_text(f"swathread channel\n.param code={committed}\n.end\n.param vdd=1.62\n"
                                 + (f".param code={given}.0\n" if given is not None else ""))
     return run
 
@@ -69,8 +71,11 @@ def test_each_pulse_has_its_own_delay_and_width(tmp_path):
 def test_code_of_the_run_is_the_one_given_or_the_committed_one(tmp_path):
     include = tmp_path / "threshold.inc"
     include.write_text(".param code=17\n")
-    assert run_code(channel_run(tmp_path / "a", "ss_hot", 12), include) == (12, True)
-    assert run_code(channel_run(tmp_path / "b", "ff_cold"), include) == (17, False)
+    assert run_code(channel_run(tmp_path / "a", "ss_hot", 12, 17), include) == (12, True)
+    assert run_code(channel_run(tmp_path / "b", "ff_cold", committed=17), include) == (17, False)
+    include.write_text(".param code=12\n")
+    with pytest.raises(MeasureError, match="commits 12"):
+        run_code(channel_run(tmp_path / "c", "tt", committed=17), include)
 
 
 @pytest.mark.parametrize("damage", ["garbled", "no pulse", "no din", "two runs", "no run"])
