@@ -10,9 +10,9 @@ from swathread import ConfigError
 from swathread.cli import guarded
 
 
-def corners_of(config):
-    """Corners by name, over a configuration and the files that it includes."""
-    found, pending = {}, [Path(config)]
+def settings_of(config):
+    """The parsed files of a configuration, itself first, then each file that it includes."""
+    pending = [Path(config)]
     while pending:
         path = pending.pop()
         if not path.is_file():
@@ -21,10 +21,17 @@ def corners_of(config):
             settings = tomllib.loads(path.read_text())
         except tomllib.TOMLDecodeError as error:
             raise ConfigError(f"{path}: not TOML ({error})") from None
-        for corner in settings.get("corner", []):
-            found[corner["name"]] = corner
+        yield settings
         if "include" in settings:
             pending.append(Path(settings["include"]))
+
+
+def corners_of(config):
+    """Corners by name, over a configuration and the files that it includes."""
+    found = {}
+    for settings in settings_of(config):
+        for corner in settings.get("corner", []):
+            found[corner["name"]] = corner
     if not found:
         raise ConfigError(f"{config}: no corners")
     return found

@@ -10,12 +10,12 @@ import json
 import math
 import re
 import sys
-import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
 from swathread import ConfigError, MeasureError
 from swathread.cli import guarded
+from swathread.corners import settings_of
 from swathread.results import drawn_netlist
 from swathread.specrun import list_table
 
@@ -113,17 +113,8 @@ def bench_corners(entries, bench):
 
 def row_names(config):
     """Row text to row name and bounds, over a configuration and the file that it includes."""
-    rows, pending = {}, [Path(config)]
-    while pending:
-        path = pending.pop()
-        if not path.is_file():
-            raise ConfigError(f"{path}: no such configuration")
-        settings = tomllib.loads(path.read_text())
-        for entry in settings.get("spec", []):
-            rows[entry.get("about", entry["name"])] = entry
-        if "include" in settings:
-            pending.append(Path(settings["include"]))
-    return rows
+    return {entry.get("about", entry["name"]): entry
+            for settings in settings_of(config) for entry in settings.get("spec", [])}
 
 
 def typical_of(values_path, entry):
