@@ -293,7 +293,10 @@ the channel bench with the extracted cell, and the settle bench, at code 23.
      - A cascoded low-threshold first pair whose cascode gate stands one
        long diode above the tail, so its drains follow the input common
        mode. Small common drops under VDD for both resistor-loaded stages,
-       sized from the second pair's drain voltage at full overdrive. A
+       sized from the second pair's drain voltage at full overdrive. The
+       plan asked for common modes referred to device levels, and that was
+       not built: both common modes are still set by a resistor from VDD,
+       and the headroom row shows the margin that is left. A
        single-ended stage with low-threshold PMOS mirrors, so no regular
        PMOS V_GS stands in series with a pair. The least V_DS minus V_DSAT
        over the gain path is 122 mV (ss_hot) to 207 mV over the five
