@@ -346,9 +346,10 @@ the channel bench with the extracted cell, and the settle bench, at code 23.
        longer than the channel bench's 23 us wait.
      - moderate
      - The tree's PMOS gates are pfet_01v8_lvt (8/0.35) and the filter
-       resistor is 34 kOhm. VTH settles in 6.0 to 10.7 us after power-up
-       and in 3.4 to 6.1 us after a code step over the five corners
-       (Design failures, section "VTH settling after power-up").
+       resistor is 34 kOhm. At code 23, VTH settles in 6.2 to 11.15 us
+       after power-up and in 3.3 to 5.8 us after a code step over the five
+       corners (sign-off run of the channel; Design failures, section "VTH
+       settling after power-up").
      - Rows vth_settle and vth_settle_step (at most 11.5 us at every
        corner).
    * - U1

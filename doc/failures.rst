@@ -307,9 +307,11 @@ constants to come within 0.5 mV). With pfet_01v8_lvt gates (8/0.35) the
 settling fell to 13.0 us, still over the 11.5 us budget, because the string
 (about 10 kOhm at code 17, from its unit resistors) and the tree add to the
 45 kOhm filter resistor. The filter resistor is now 34 kOhm (0.35/36), which with the
-string and the tree keeps the filter near the coupling's 1 us at tt. Power-up
-settling is 6.0 to 10.7 us over the five corners, and a code step settles in
-3.4 to 6.1 us (schematic, ``signoff sim`` of bench settle at each corner).
+string and the tree keeps the filter near the coupling's 1 us at tt. At
+code 17 the power-up settling was 6.0 to 10.7 us over the five corners
+(schematic, ``signoff sim`` of bench settle at each corner). At the committed
+code 23 it is 6.2 to 11.15 us (worst ss_cold) and a code step settles in 3.3
+to 5.8 us, in the sign-off run of the channel named in the README.
 
 Third discriminator, first cuts
 -------------------------------

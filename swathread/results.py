@@ -43,6 +43,9 @@ def rows_of(config_path):
     return rows
 
 
+HALF = re.compile(r"(?im)^x\S+\s.*\s(dpre|dout)\s*$")
+
+
 def drawn_netlist(spec_folder, bench):
     """How a bench's runs held the drawn cell: extracted, schematic, or absent."""
     runs = sorted((spec_folder / bench).glob("*/cells.spice"))
@@ -53,12 +56,16 @@ def drawn_netlist(spec_folder, bench):
         return "extracted"
     if f"* {DRAWN}" in headers:
         return "schematic"
+    # a bench that probes the halves' devices instantiates them itself, from the schematic
+    deck = runs[0].parent / "run.sp"
+    if deck.is_file() and HALF.search(deck.read_text()):
+        return "halves"
     return "absent"
 
 
 def drawn_sentence(spec_folder, config_path, measured):
     rows = rows_of(config_path)
-    kinds = {"extracted": [], "schematic": [], "absent": []}
+    kinds = {"extracted": [], "schematic": [], "halves": [], "absent": []}
     for name in measured:
         if name not in rows:
             raise ConfigError(f"row {name} is in the run but not in {config_path}")
@@ -69,6 +76,9 @@ def drawn_sentence(spec_folder, config_path, measured):
                      f"in the benches of rows {', '.join(kinds['extracted'])}.")
     if kinds["schematic"]:
         words.append(f"Rows {', '.join(kinds['schematic'])} simulated its schematic.")
+    if kinds["halves"]:
+        words.append(f"The benches of rows {', '.join(kinds['halves'])} simulate the discriminator's "
+                     f"two halves from their schematic, to read their devices' operating points.")
     if kinds["absent"]:
         words.append(f"The benches of rows {', '.join(kinds['absent'])} contain no discriminator.")
     words.append("Every other block is simulated from its schematic.")

@@ -148,3 +148,13 @@ def test_a_run_without_drawn_checks_lists_nothing():
 ])
 def test_item_words_are_shortened(text, words):
     assert short(text) == words
+
+
+@pytest.mark.parametrize("deck, kind", [
+    ("stages\nxpre inp inn outp outn en enb ibd vdd 0 dpre\n.end\n", "halves"),
+    ("stages\n* xout feeds dout\nxbuf hit 0 0 vdd vdd nc sky130_fd_sc_hd__buf_1\n.end\n", "absent"),
+])
+def test_a_bench_of_the_halves_is_told_from_one_without_them(tmp_path, deck, kind):
+    write_run(tmp_path, {"stages": "* csa"})
+    (tmp_path / "spec" / "stages" / "tt" / "run.sp").write_text(deck)
+    assert drawn_netlist(tmp_path / "spec", "stages") == kind
