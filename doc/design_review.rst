@@ -373,9 +373,10 @@ the channel bench with the extracted cell, and the settle bench, at code 23.
        1.8 to 1.9 ns and a 72 fC delay of about 1.6 ns.
      - moderate
      - Time constants summing to 0.55 to 0.76 ns over the locked corners on
-       the schematic. With the extracted cell the discriminator's delay at
-       72 fC is 1.71 to 2.75 ns and its release lag 2.07 to 3.26 ns, over
-       the 1.2 to 1.5 ns budgets, because of the cell's wiring and of the
+       the schematic. With the extracted cell the discriminator's delay is
+       1.75 to 2.80 ns at 72 fC and 1.70 to 2.79 ns at 480 fC, and its
+       release lag 1.99 to 3.20 ns (sign-off run of the channel), over the
+       1.2 to 1.5 ns budgets, because of the cell's wiring and of the
        0.9 ns that the first inverter, the predriver and the driver take at
        ss_hot. Not met.
      - The channel bench's ``disc_delay_72_ns``, ``disc_delay_480_ns``,
