@@ -21,7 +21,7 @@ xmc vcas vcas tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.12
 * about 2 uA, taken from the tail
 xrb VDD vcas VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* loads, gain of about 5 at 0.26 ns in ss_hot
+* loads, gain of about 5 at 0.23 ns in ss_hot
 xr1 OUTN cm VSS sky130_fd_pr__res_high_po w=0.5 l=19
 xr2 OUTP cm VSS sky130_fd_pr__res_high_po w=0.5 l=19
 
