@@ -8,8 +8,8 @@ discriminator compares it with a threshold from a 5-bit resistor-string DAC.
 HIT rises when the pulse crosses the threshold, so its rising edge is the
 arrival time and its width measures the charge.
 
-The discriminator's hysteresis is a current. When HIT is high, a mirrored
-fraction of the preamplifier's tail current is switched into the
+The discriminator's hysteresis is a current. Once the output latch has set, a
+mirrored fraction of the preamplifier's tail current is switched into the
 preamplifier's load, so the hysteresis is a ratio of currents and no device is
 biased just under its threshold.
 
