@@ -213,6 +213,9 @@ def trip_points(time, difference, hit, level, lead=10e-9):
     rises = crossings(time, hit, level, rising=True)
     if rises.size == 0:
         raise MeasureError("HIT never rises on the ramp")
+    # a chattering HIT would put the first release next to the trip
+    if rises.size > 1:
+        raise MeasureError(f"HIT rises {rises.size} times on the ramp, so the release is not single")
     falls = crossings(time, hit, level, rising=False)
     falls = falls[falls > rises[0]]
     if falls.size == 0:

@@ -190,6 +190,14 @@ def test_trip_points_refuse_a_hit_that_never_falls():
         fit.trip_points(time, difference, np.zeros_like(hit), 0.9)
 
 
+def test_trip_points_refuse_a_hit_that_chatters_at_the_trip():
+    time, difference, hit = hysteresis_ramp(1.2e-3, 7.0e-3)
+    first = np.argmax(hit > 0.9)
+    hit[first + 10:first + 20] = 0.0
+    with pytest.raises(MeasureError, match="rises 2 times"):
+        fit.trip_points(time, difference, hit, 0.9)
+
+
 def test_rise_time_of_an_rc_edge():
     time = np.linspace(0, 10e-9, 10001)
     edge = 1.8 * (1 - np.exp(-np.clip(time - 1e-9, 0, None) / 0.5e-9))
